@@ -1,0 +1,41 @@
+PYTHON ?= python3
+YOSYS ?= yosys
+
+SEQ_PORTS = clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood \
+	dout0 dout1 dout2 dout3 q0 q1 q2 q3 ready ra0 ra1 ra2 ra3 wlreq wr \
+	rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3 dr0 dr1 dr2 dr3 wden rd vddl vss
+
+.PHONY: all seq cosim generated logic test clean
+
+all: seq cosim generated
+
+seq: build/linebank_seq.spice
+
+# the sequencer's RTL for the pattern bench's co-simulation
+cosim: build/seq_cosim.vvp
+
+build/seq_cosim.vvp: benches/seq_cosim.sv rtl/linebank_seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ benches/seq_cosim.sv rtl/linebank_seq.sv
+
+# committed netlists and bench includes, written again from their scripts
+generated:
+	$(PYTHON) scripts/gen_array.py cells
+	$(PYTHON) scripts/gen_benches.py benches
+
+# abc hangs where TERM is unset or dumb and where TMPDIR is a long path
+build/linebank_seq.json: rtl/linebank_seq.sv scripts/synth_seq.tcl
+	mkdir -p build
+	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/synth_seq.log -c scripts/synth_seq.tcl
+
+build/linebank_seq.spice: build/linebank_seq.json scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py --ports "$(SEQ_PORTS)" -o $@ $<
+
+logic:
+	sh scripts/logic_bench.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+linebank sleep current: vdd, vwl and vddl settled in sleep
+.param mode=1
+.param vfast={vdd}
+.param vlow={vdd_low}
+.param vboost={boost}
+.param vcell='mode > 0.5 ? vlow : vfast'
+.param vwlv='mode > 0.5 ? vlow + vboost : vfast'
+.param vpin=vcell
+.param per=100n
+.param hold=0
+.param tr=100p
+.param rsrc=200
+
+* sleep from the start, every other pin low
+vsrc_sleep src_sleep 0 {vpin}
+rsrc_sleep src_sleep sleep {rsrc}
+
+.include $ROOT/cells/column.spice
+.include $ROOT/cells/array.spice
+.include $ROOT/cells/linebank.spice
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/sleep.inc
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation. Each finding is listed with the case that fails, its severity, the fix taken and the run or test that covers it. Rows and benches are named as in ``signoff/linebank.toml``; where a run is not in place yet the entry says so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 1 written through the NMOS write device M9 stops a threshold below the word-line level, near INV1's trip at sf and -20 C, and is pulled back to 0 when the footer returns.
+     - serious
+     - M9 is long for a lower threshold, INV1 is skewed toward a low trip, and the word line falls before WWLB rises so that INV2's pull-up completes a marginal 1.
+     - Rows ``write_1_margin`` and ``write_sequence`` (bench ``write``, 30 mismatch samples, every corner, both modes); rows ``pattern`` and ``pattern_typical``.
+   * - R2
+     - An access window bounded only by the clock lets 15 leaking read stacks pull a read-1 bit line down, and lets a column's half-selected zeros float for microseconds, when the clock is slow or stopped high.
+     - serious
+     - The window is self-timed by the timer's dummy word line and mode-selected delay chain; the clock only starts accesses.
+     - Bench ``pattern`` holds clk high for 2 us after one write and after one read, at every corner and in both modes.
+   * - R3
+     - With the word line high for most of a 20 MHz cycle, each half-selected zero in the written row conducts through M9, M2 and M6, about 120 uW in all.
+     - serious
+     - Self-timed window of a few nanoseconds.
+     - Row ``active_power`` (bench ``power``), which prints read and write energy apart.
+   * - R4
+     - A second clock edge inside a low-mode access reloaded the address and moved the decoder while the bit lines were driven.
+     - serious
+     - One clock edge an access in both modes; the pin registers load only at an accepted edge.
+     - RTL testbench ``tests/rtl`` changes a, we and d on every edge; bench ``pattern`` changes a and d on edges that start no access.
+   * - R5
+     - Without a reset the sequencer's state and q are unknown after power-up.
+     - serious
+     - rst_n on vddl clears the sequencer, the pin registers and q.
+     - RTL reset test in ``tests/rtl``; every transistor bench starts in reset.
+   * - R6
+     - The output latch opens while RBL is still precharged, so q shows 1 for a few nanoseconds when 0 follows 0.
+     - medium
+     - q is defined as valid from the access time until the next read's clock edge.
+     - Bench ``pattern`` samples q at the end of its valid interval; the RTL testbench checks q only there.
+   * - R7
+     - Clamps holding WWLB at vdd in sleep drove current backwards into the switched word-line supply.
+     - serious
+     - WWLB drivers sit on the always-on vwl; the switched vwlp feeds only RWL and WWL drivers, whose outputs are clamped.
+     - Row ``sleep_current`` (bench ``sleep``); bench ``wake`` checks all 256 cells after sleep.
+   * - R8
+     - At 0.72 V a fixed wake delay let an access start before the bit lines were restored, and a ce in sleep lowered WWLB.
+     - serious
+     - A ready output from the powergate; the sequencer ignores ce in sleep, in reset and until ready.
+     - Row ``wake`` at 1.08 V; rows ``wake_low_retention`` and ``wake_low_first_read`` at 0.72 V in low mode, with ce high and a write pending through sleep.
+   * - R9
+     - The CPU time of the benches was estimated, never measured, at 280 to 560 CPU minutes.
+     - serious
+     - Every bench's CPU time is measured and reported.
+     - The CPU table in ``README.md``, from the sign-off run named there.
+   * - R10
+     - Minimum devices' threshold mismatch takes up to 50 mV of hold SNM over 30 samples, and longer cell devices leak more on this kit.
+     - medium
+     - Inverters sized for a nominal SNM of 120 mV plus 3.5 mismatch sigmas; lengths chosen from simulated threshold and leakage.
+     - Row ``hold_snm`` (bench ``snm``, 30 samples at 5 corners and both temperature ends).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The row address and the word-line request leave the sequencer at the same clock edge, so while the row bits settle unevenly (row 7 to row 8) the decoder can pulse another row's word line.
+     - serious
+     - The timer delays the rising edge of the word-line enable by a matched delay longer than the address and decoder skew; the falling edge is prompt.
+     - Bench ``pattern`` writes row 8 after row 7 and checks every cell at every corner. The routed-netlist check is pending (``routed_address_skew``).
+   * - S2
+     - Write-1 and half-select margins were judged on nominal devices only.
+     - serious
+     - The write bench runs with the fixed mismatch seeds at every corner in both modes, and both margins are gating rows.
+     - Rows ``write_1_margin`` and ``half_select_margin`` (bench ``write``, 30 samples).
+   * - S3
+     - The node between the read mux and the sense inverter is never precharged, so after sleep a read of a 1 charge-shares RBL down toward the sense trip.
+     - serious
+     - A PMOS precharges each sense input whenever no read is in progress, and is released with the RBL precharge.
+     - Row ``wake_low_first_read``: the first low-mode read after sleep, at 0.72 V, reads a word whose bit lines stay high.
+   * - S4
+     - A wake bench that sleeps for 100 ns starts with the switched supplies and bit lines still near their rails.
+     - serious
+     - The wake bench starts in sleep with vddp, vwlp and every RBL, WBL and VG discharged to 0, the lowest level they settle to, and gives no figure unless they are still discharged when sleep falls.
+     - Rows ``wake``, ``wake_low_retention`` and ``wake_low_first_read``.

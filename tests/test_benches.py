@@ -1,0 +1,192 @@
+"""The generated checks of the macro benches, run on a stand-in macro with known answers."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_benches as benches  # noqa: E402
+from stimulus import Cycle, Timeline  # noqa: E402
+
+PORTS = "clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 mode sleep rst_n ready vdd vwl vddl vss"
+PARAMS = ".param vdd=1.2 vdd_low=0.8 boost=0.1\n"
+PER = 20e-9
+
+
+def memory_model(cycles):
+    """What a correct macro does with the cycles: accepted edges only, from the checkerboard."""
+    memory = {(r, c): benches.checkerboard(r, c) for r in range(16) for c in range(16)}
+    reads = []
+    for cycle in cycles:
+        if not cycle.ce:
+            continue
+        row, word = cycle.address >> 2, cycle.address & 3
+        if cycle.we:
+            for bit in range(4):
+                memory[(row, 4 * bit + word)] = (cycle.data >> bit) & 1
+        else:
+            reads.append([memory[(row, 4 * bit + word)] for bit in range(4)])
+    return memory, reads
+
+
+def test_pattern_expectations_follow_a_memory_model():
+    cycles = benches.pattern_cycles()
+    memory, reads = memory_model(cycles)
+    checks = [c.checks for c in cycles if c.checks]
+    assert checks == reads
+    assert len(reads) == 16
+    for (row, column), value in memory.items():
+        assert benches.pattern_final(row, column) == value
+
+
+def test_pattern_covers_every_row_and_mux_position_with_inverse_data():
+    cycles = [c for c in benches.pattern_cycles() if c.ce and c.we]
+    assert sorted(c.address >> 2 for c in cycles) == list(range(16))
+    assert sorted({c.address & 3 for c in cycles}) == [0, 1, 2, 3]
+    for c in cycles:
+        row, word = c.address >> 2, c.address & 3
+        for bit in range(4):
+            assert (c.data >> bit) & 1 != benches.checkerboard(row, 4 * bit + word)
+
+
+def test_idle_edges_change_address_and_data():
+    cycles = benches.pattern_cycles()
+    for before, idle in zip(cycles[1:], cycles[2:]):
+        if before.ce and not idle.ce:
+            assert idle.address != before.address
+            assert idle.data != before.data or not before.we
+
+
+def stand_in(cells, q_points, missing_column=None):
+    """A macro of resistors and sources whose cells and q pins hold given values."""
+    lines = []
+    for column in range(16):
+        if column == missing_column:
+            continue
+        lines.append(f".subckt standin_column{column} high")
+        for row in range(16):
+            lines.append(f"rq{row} q{row} {'high' if cells[(row, column)] else '0'} 1k")
+            lines.append(f"rqb{row} qb{row} 0 1meg")
+        lines.append(".ends")
+    lines.append(".subckt standin_array high")
+    for column in range(16):
+        if column != missing_column:
+            lines.append(f"xcolumn{column} high standin_column{column}")
+    lines.append(".ends")
+    lines.append(f".subckt linebank {PORTS}")
+    lines.append("xarray vdd standin_array")
+    for bit in range(4):
+        body = " ".join(f"{t} {v}" for t, v in q_points[bit])
+        lines.append(f"vq{bit} q{bit} vss pwl({body})")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def deck(name, macro, tmp_path):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    for cell in ("column", "array", "linebank"):
+        text = text.replace(f".include $ROOT/cells/{cell}.spice\n", "")
+    text = text.replace(".include $ROOT/benches/macro.inc\n", ".include standin.spice\n.include $ROOT/benches/macro.inc\n")
+    text = text.replace("$ROOT", str(ROOT))
+    lines = text.splitlines(keepends=True)
+    (tmp_path / "standin.spice").write_text(macro)
+    (tmp_path / "run.sp").write_text(lines[0] + PARAMS + "".join(lines[1:]))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    return float(found[-1]) if found else None
+
+
+def pattern_q_points(reads_flipped=()):
+    cycles = benches.pattern_cycles()
+    _, line = benches.sources(cycles)
+    points = [[("0", "0")] for _ in range(4)]
+    index = 0
+    for cycle, (periods, holds) in zip(cycles, line.edges):
+        if not cycle.checks:
+            continue
+        at = periods * PER + holds * 2e-6 + 0.25 * PER
+        for bit in range(4):
+            value = cycle.checks[bit] ^ ((index, bit) in reads_flipped)
+            level = "{vcell}" if value else "0"
+            points[bit] += [(f"{at:.4e}", points[bit][-1][1]), (f"{at + 1e-10:.4e}", level)]
+        index += 1
+    return points
+
+
+def pattern_cells(wrong=()):
+    return {(r, c): benches.pattern_final(r, c) ^ ((r, c) in wrong) for r in range(16) for c in range(16)}
+
+
+@pytest.fixture(scope="module")
+def include():
+    benches.main(str(ROOT / "benches"))
+
+
+def test_pattern_counts_no_error_on_a_right_macro(include, tmp_path):
+    log = deck("pattern", stand_in(pattern_cells(), pattern_q_points()), tmp_path)
+    assert figure(log, "errors") == 0, log[-2000:]
+
+
+def test_pattern_counts_planted_errors(include, tmp_path):
+    wrong_cells = {(0, 0), (7, 9), (15, 15)}
+    wrong_reads = {(2, 1), (7, 3)}
+    log = deck("pattern", stand_in(pattern_cells(wrong_cells), pattern_q_points(wrong_reads)), tmp_path)
+    # read 7 is held and checked twice, at the end of its hold and before the next read
+    assert figure(log, "errors") == 6, log[-2000:]
+
+
+def test_pattern_gives_no_count_when_a_column_is_missing(include, tmp_path):
+    log = deck("pattern", stand_in(pattern_cells(), pattern_q_points(), missing_column=5), tmp_path)
+    assert figure(log, "errors") is None
+
+
+def read_q_points(delays, wrong_bit=None):
+    """q of each bit: the inverse after the neighbour's read, then the target's value after its delay (ns)."""
+    line = Timeline(benches.read_cycles(), 3)
+    neighbour = line.edges[0][0] * PER + 0.25 * PER
+    target = line.edges[1][0] * PER + 0.1e-9 / 2
+    points = []
+    for bit in range(4):
+        value = (benches.TARGET_DATA >> bit) & 1
+        final = 1 - value if bit == wrong_bit else value
+        at = target + delays[bit] * 1e-9
+        points.append([("0", "0"), (f"{neighbour:.5e}", "0"), (f"{neighbour + 1e-10:.5e}", f"{{{1 - value}*vcell}}"),
+                       (f"{at - 5e-11:.5e}", f"{{{1 - value}*vcell}}"), (f"{at + 5e-11:.5e}", f"{{{final}*vcell}}")])
+    return points
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ((2.0, 3.1, 1.0, 2.2), 3.1),
+    ((2.2, 1.0, 3.1, 2.0), 3.1),
+    ((0.3, 0.4, 0.5, 0.6), 0.6),
+])
+def test_read_takes_the_slowest_bit(include, tmp_path, delays, worst):
+    cells = {(r, c): 0 for r in range(16) for c in range(16)}
+    log = deck("read", stand_in(cells, read_q_points(delays)), tmp_path)
+    assert figure(log, "access_ns") == pytest.approx(worst, abs=0.02), log[-2000:]
+
+
+def test_read_gives_no_time_for_wrong_data(include, tmp_path):
+    cells = {(r, c): 0 for r in range(16) for c in range(16)}
+    log = deck("read", stand_in(cells, read_q_points((1, 1, 1, 1), wrong_bit=2)), tmp_path)
+    assert figure(log, "access_ns") is None
+
+
+def test_read_target_holds_both_values_against_adverse_columns():
+    values = set()
+    for bit in range(4):
+        column = 4 * bit + benches.TARGET_WORD
+        target = benches.read_state(benches.TARGET_ROW, column)
+        values.add(target)
+        for row in range(16):
+            if row != benches.TARGET_ROW:
+                assert benches.read_state(row, column) == 1 - target
+    assert values == {0, 1}
+    assert benches.read_cycles()[1].checks == [benches.read_state(benches.TARGET_ROW, 4 * b + 3) for b in range(4)]
