@@ -28,10 +28,10 @@ Access accepted on an idle edge
 
 The first read bench changed ce at the rising edge of a clock cycle that should start no access, so the enable flop sampled ce while it moved and an extra read started. ce now changes half a period before every edge, and only a, we and d change on the idle edges themselves.
 
-Transient stopped at the end of the window
-------------------------------------------
+Transient stopped in the synthesised sequencer
+----------------------------------------------
 
-With the trapezoidal method, and with Gear at the default relative tolerance, the macro's transient stopped with "timestep too small" as done rose and clocked the sequencer's window flop. Gear integration with reltol=1e-4 and the KLU solver runs through, and KLU also takes the operating point in seconds where the default solver spent minutes in gmin stepping. These options are set for every simulation in ``signoff/linebank.toml``.
+With the sequencer as its synthesised netlist of kit cells, the macro's transient stopped with "timestep too small" at a few fixed instants: as done rose and clocked the window flop, and in low mode as the accept gate's high-fanout output (eight mux selects) crossed mid-supply after ce rose. Gear integration with reltol=1e-4 ran through in fast mode at tt, but not at 0.8 V, and neither the default nor the KLU solver, gmin, abstol, maxord, itl4, rshunt or cshunt cured it. The macro benches that switch the sequencer (pattern, read, wake, power) therefore run it as a ``d_cosim`` co-simulation of the same RTL, behind bridges with a 1 kohm output resistance, and the access and wake figures leave out the sequencer's own gate delays. The sleep bench keeps the transistor netlist, whose leakage it measures. With the RTL sequencer, reltol=1e-3 still stopped once at ss, -20 C and 0.72 V while the timer's delay chain ramped, and reltol=1e-4 ran through, so every simulation uses Gear with reltol=1e-4. KLU is kept because it takes the operating point in seconds where the default solver spent minutes in gmin stepping.
 
 Pattern that wrote only ones
 ----------------------------

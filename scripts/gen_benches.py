@@ -321,12 +321,23 @@ def sleep():
     text, _ = sources([])
     out = [HEADER, "", "* pins held low", text, "* data in the cells"]
     out += initial_state(checkerboard)
-    out += ["", ".tran 10n 3u 0 20n", ".save i(vsup_vdd) i(vsup_vwl) i(vsup_vddl)", "",
+    out += ["", ".tran 10n 3u 0 20n", ".save i(vsup_vdd) i(vsup_vwl) i(vsup_vddl) v(xdut.vddp) v(xdut.vwlp)", "",
             ".control", "run",
             "let supply = -(i(vsup_vdd) + i(vsup_vwl) + i(vsup_vddl))",
             "meas tran average avg supply from=2u to=3u",
+            "meas tran cells avg i(vsup_vdd) from=2u to=3u",
+            "meas tran wordline avg i(vsup_vwl) from=2u to=3u",
+            "meas tran logic avg i(vsup_vddl) from=2u to=3u",
             "let current_ua = average*1e6",
+            "let vdd_ua = -cells*1e6",
+            "let vwl_ua = -wordline*1e6",
+            "let vddl_ua = -logic*1e6",
             'echo "current_ua = $&current_ua"',
+            'echo "vdd_ua = $&vdd_ua"',
+            'echo "vwl_ua = $&vwl_ua"',
+            'echo "vddl_ua = $&vddl_ua"',
+            "meas tran vddp_sleep_v find v(xdut.vddp) at=3u",
+            "meas tran vwlp_sleep_v find v(xdut.vwlp) at=3u",
             ".endc"]
     return "\n".join(out) + "\n"
 

@@ -89,6 +89,7 @@ def deck(name, macro, tmp_path):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     for cell in ("column", "array", "linebank"):
         text = text.replace(f".include $ROOT/cells/{cell}.spice\n", "")
+    text = text.replace(".include $ROOT/benches/linebank_cosim.inc\n", "")
     text = text.replace(".include $ROOT/benches/macro.inc\n", ".include standin.spice\n.include $ROOT/benches/macro.inc\n")
     text = text.replace("$ROOT", str(ROOT))
     lines = text.splitlines(keepends=True)
