@@ -7,7 +7,7 @@ SEQ_PORTS = clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood \
 
 .PHONY: all seq cosim generated logic test clean
 
-all: seq cosim generated
+all: seq cosim
 
 seq: build/linebank_seq.spice
 
@@ -18,7 +18,8 @@ build/seq_cosim.vvp: benches/seq_cosim.sv rtl/linebank_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/seq_cosim.sv rtl/linebank_seq.sv
 
-# committed netlists and bench includes, written again from their scripts
+# committed netlists and bench includes, written again from their scripts; tests/test_generated.py
+# fails where the committed ones differ
 generated:
 	$(PYTHON) scripts/gen_array.py cells
 	$(PYTHON) scripts/gen_benches.py benches

@@ -82,7 +82,7 @@ Second review
      - The row address and the word-line request leave the sequencer at the same clock edge, so while the row bits settle unevenly (row 7 to row 8) the decoder can pulse another row's word line.
      - serious
      - The timer delays the rising edge of the word-line enable by a matched delay longer than the address and decoder skew; the falling edge is prompt.
-     - Bench ``pattern`` writes row 8 after row 7 and checks every cell at every corner. The routed-netlist check is pending (``routed_address_skew``).
+     - Block bench ``benches/blocks/decoder.sp`` launches the address and the request together and finds the address settled at least 0.10 ns before the enable (ff_hot), with under 1.5 mV on any wrong row. Bench ``pattern`` writes row 8 after row 7 and checks every cell at every corner, with the sequencer as RTL. The check on a routed sequencer is pending (``routed_address_skew``).
    * - S2
      - Write-1 and half-select margins were judged on nominal devices only.
      - serious
@@ -96,5 +96,5 @@ Second review
    * - S4
      - A wake bench that sleeps for 100 ns starts with the switched supplies and bit lines still near their rails.
      - serious
-     - The wake bench starts in sleep with vddp, vwlp and every RBL, WBL and VG discharged to 0, the lowest level they settle to, and gives no figure unless they are still discharged when sleep falls.
+     - The wake bench starts in sleep with vddp, vwlp and every RBL, WBL and VG at 0, and gives no figure unless they are still within 5% of 0 when sleep falls. In a settled sleep at ff, 85 C, 0.8 V the bench ``sleep`` finds vddp at 31 mV and vwlp at 7 mV, so this is the settled state.
      - Rows ``wake``, ``wake_low_retention`` and ``wake_low_first_read``.
