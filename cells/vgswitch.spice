@@ -1,7 +1,7 @@
 .subckt vgswitch vg vgn vgp vddp vss
 XMN1 vg vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* one addressed cell draws read current; 1u keeps vg under 30 mV at ss 0.72 V
+* five times the read stack's width, since only the addressed cell draws read current through it
 
 XMP1 vg vgp vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1
-* restores vg (about 20 fF) inside the precharge's own restore time
+* restores vg between accesses; its timing is not critical
 .ends
