@@ -11,7 +11,6 @@ linebank pattern: checkerboard, 16 inverse words written and read back
 .param tr=100p
 .param rsrc=200
 
-
 vsrc_sleep src_sleep 0 0
 rsrc_sleep src_sleep sleep {rsrc}
 
