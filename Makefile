@@ -35,8 +35,15 @@ build/linebank_seq.spice: build/linebank_seq.json scripts/seq_spice.py
 logic:
 	sh scripts/logic_bench.sh
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the tests' own Python, so that a fresh machine needs no pytest of its own
+VENV = build/venv
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 clean:
 	rm -rf build
