@@ -16,7 +16,7 @@ rsrc_sleep src_sleep sleep {rsrc}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
-.include $ROOT/benches/linebank_cosim.inc
+.include $ROOT/cells/linebank.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/read.inc
 .end

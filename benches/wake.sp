@@ -19,6 +19,6 @@ vref_twake ref_twake 0 {twake}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
-.include $ROOT/benches/linebank_cosim.inc
+.include $ROOT/cells/linebank.spice
 .include $ROOT/benches/macro.inc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. Each finding is listed with the case that fails, its severity, the fix taken and the run or test that covers it. Rows and benches are named as in ``signoff/linebank.toml``; where a run is not in place yet the entry says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before design work, by reading and hand calculation, and the first landing once more, with simulations of the landed design. Each finding is listed with the case that fails, its severity, the fix taken and the run or test that covers it. Rows and benches are named as in ``signoff/linebank.toml``; where a run is not in place yet the entry says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -98,3 +98,51 @@ Second review
      - serious
      - The wake bench starts in sleep with vddp, vwlp and every RBL, WBL and VG at 0, and gives no figure unless they are still within 5% of 0 when sleep falls. In a settled sleep at ff, 85 C, 0.8 V the bench ``sleep`` finds vddp at 31 mV and vwlp at 7 mV, so this is the settled state.
      - Rows ``wake``, ``wake_low_retention`` and ``wake_low_first_read``.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Sleep current at ff, 85 C, 0.8 V is 1.09 uA against 1 uA, of which the sequencer on vddl draws 0.46 uA, and the bench holds rst_n low through sleep.
+     - serious
+     - None yet.
+     - Row ``sleep_current`` (bench ``sleep``), which prints each supply's share. The miss stands in ``signoff/pending``.
+   * - L2
+     - The read and wake figures came from the sequencer as an RTL co-simulation with 100 ps delays, 0.6 to 6 ns faster than on transistors.
+     - serious
+     - trtol=1 in every simulation lets the synthesised sequencer run as transistors (see the failure notes).
+     - Rows ``read_fast``, ``read_low``, ``wake``, ``wake_low_retention``, ``wake_low_first_read``, ``sleep_current`` and ``active_power`` run the sequencer as transistors. Bench ``pattern`` keeps the co-simulation.
+   * - L3
+     - In low mode at ss, -20 C, 0.72 V a read with the transistor sequencer ends about 82 ns after its clock edge, leaving 18 ns of a 100 ns cycle before mismatch and sf.
+     - serious
+     - None yet.
+     - Not covered yet. A back-to-back access bench stands in ``signoff/pending`` (``back_to_back_accesses``).
+   * - L4
+     - The wake figure is taken on a first read of ones, which q shows as soon as the latch opens on precharged bit lines.
+     - serious
+     - None yet.
+     - Not covered yet, listed in ``signoff/pending`` (``wake_read_of_zeros``).
+   * - L5
+     - The read path is judged on nominal devices only, and the sense trip falls to 34 % of vddp at ss, -20 C, 0.72 V.
+     - medium
+     - None yet.
+     - Not covered yet. A read-margin bench with mismatch stands in ``signoff/pending`` (``read_margin_mismatch``).
+   * - L6
+     - A pattern run took up to 40 minutes and CI 67 minutes, before the transistor sequencer was added.
+     - serious
+     - reltol=3e-4 with a 0.5 ns step limit in place of reltol=1e-4, and in the pattern reltol=1e-3 with the step paced only through the accesses (see the failure notes).
+     - The CPU table in ``README.md``, from the sign-off run named there.
+   * - L7
+     - On a clean clone ``make test`` stopped with "No module named pytest" where the machine's Python has none.
+     - medium
+     - ``make test`` installs pytest into a virtual environment under ``build/``.
+     - ``.ci/run`` calls ``make test`` with an empty HOME on a clean clone.

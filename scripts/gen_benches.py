@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write the generated includes of the macro's benches (benches/*.inc)."""
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import Cycle, sources  # noqa: E402
+from stimulus import Cycle, Timeline, sources  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -83,9 +84,14 @@ def all_cells():
     return " ".join(f"v({node(r, c)})" for r in range(ROWS) for c in range(COLUMNS))
 
 
-def tran(end, extra=""):
+# Gear steps that grow past about 0.5 ns run into the next logic edge and stop with
+# timestep too small at ss, -20 C and 0.72 V, so every transient caps its step
+STEP_LIMIT = "0.5n"
+
+
+def tran(end, limit=STEP_LIMIT):
     periods, holds = end
-    return f".tran {{per/40}} {{{periods}*per+{holds}*hold{extra}}} 0 {{per/2}}"
+    return f".tran {{per/40}} {{{periods}*per+{holds}*hold}} 0 {{{limit}}}"
 
 
 # pattern
@@ -120,12 +126,49 @@ def pattern_cycles():
     return out
 
 
+# The pacer's period. With 10 ns, low-mode pattern runs at ss_cold took 27 minutes, 91 % of their
+# 16586 points inside the windows; with 20 ns they took 22 minutes with 12589 points and ran through
+# at ss_cold and sf_cold, 0.72 V, where a 1 ns step limit over the whole run had stopped
+PACER_PERIOD = 20e-9
+
+
+def pacer(sequence, line):
+    """Sine and cosine of PACER_PERIOD on isolated nodes, switched on from the start to the end of
+    the reset and for one period after every access edge. Their truncation error keeps Gear's step
+    short through an access, where the sequencer's own edges are not breakpoints, and lets it grow
+    through idle cycles and held clocks, whose edges are the sources' breakpoints."""
+    windows = [[(0, 0), line.edges[0]]]
+    for cycle, edge in zip(sequence, line.edges):
+        if not cycle.ce:
+            continue
+        if edge == windows[-1][1]:
+            windows[-1][1] = (edge[0] + 1, edge[1])
+        else:
+            windows.append([edge, (edge[0] + 1, edge[1])])
+    points = ["0 1"]
+    for index, (start, end) in enumerate(windows):
+        if index:
+            points += [f"{Timeline.expr(*start, '-1*tr')} 0", f"{Timeline.expr(*start)} 1"]
+        points += [f"{Timeline.expr(*end)} 1", f"{Timeline.expr(*end, 'tr')} 0"]
+    omega = 2 * math.pi / PACER_PERIOD
+    return [
+        ".options reltol=1e-3",
+        f"vpace pace 0 pwl({' '.join(points)})",
+        f"bpace_sin pace_sin 0 v = v(pace)*sin({omega:.8g}*time)",
+        f"bpace_cos pace_cos 0 v = v(pace)*cos({omega:.8g}*time)",
+        "cpace_sin pace_sin 0 100f",
+        "cpace_cos pace_cos 0 100f",
+    ]
+
+
 def pattern():
     sequence = pattern_cycles()
     text, line = sources(sequence)
     out = [HEADER, "", "* pins", text, "* checkerboard"]
     out += initial_state(checkerboard)
-    out += ["", tran(line.end), save("v(q0) v(q1) v(q2) v(q3)", all_cells()), ""]
+    # a 0.5 ns step limit over the whole run took 29 minutes of CPU a low-mode run at tt and ss_cold
+    out += ["", "* step pacer"] + pacer(sequence, line)
+    out += ["", tran(line.end, "per/2"), save("v(q0) v(q1) v(q2) v(q3)", all_cells()), ""]
     out += control_head()
     out += ["let read_errors = 0", "let cell_errors = 0", "let checks = 0"]
     edges = line.edges + [line.end]

@@ -60,6 +60,42 @@ def test_idle_edges_change_address_and_data():
             assert idle.data != before.data or not before.we
 
 
+def pacer_level(cycles, per=20e-9, hold=2e-6, tr=100e-12):
+    """The pacer's switch as a function of time, from the generated PWL at given parameters."""
+    _, line = benches.sources(cycles)
+    source = benches.pacer(cycles, line)[1]
+    body = source[source.index("pwl(") + 4:source.rindex(")")].split()
+    times = [eval(x.strip("{}"), {"per": per, "hold": hold, "tr": tr}) for x in body[0::2]]
+    levels = [float(x) for x in body[1::2]]
+    assert all(b > a for a, b in zip(times, times[1:])), times
+
+    def level(at):
+        for (t0, v0), (t1, v1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+            if t0 <= at <= t1:
+                return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+        return levels[-1]
+    return line, level
+
+
+@pytest.mark.parametrize("cycles", [
+    benches.pattern_cycles(),
+    [Cycle(ce=0), Cycle(ce=1), Cycle(ce=1, held=True), Cycle(ce=0), Cycle(ce=1), Cycle(ce=0)],
+])
+def test_pacer_covers_every_access_and_leaves_idle_time_free(cycles):
+    per, hold = 20e-9, 2e-6
+    line, level = pacer_level(cycles, per, hold)
+    assert level(0.5 * line.edges[0][0] * per) == 1
+    for index, (cycle, (periods, holds)) in enumerate(zip(cycles, line.edges)):
+        edge = periods * per + holds * hold
+        if cycle.ce:
+            assert level(edge + 0.05 * per) == 1
+            assert level(edge + 0.95 * per) == 1
+        elif index > 0:
+            assert level(edge + 0.5 * per) == 0
+        if cycle.held:
+            assert level(edge + per + 0.5 * hold) == 0
+
+
 def stand_in(cells, q_points, missing_column=None):
     """A macro of resistors and sources whose cells and q pins hold given values."""
     lines = []

@@ -22,7 +22,7 @@ linebank is a 256-bit static RAM macro on IHP SG13G2 for the line buffer of a du
 
 ## Results
 
-Every figure below is from one `signoff run signoff/linebank.toml` of `.ci/run` on a clean clone, on the schematic (no layout is drawn yet), at the corner and sample that gave the worst value, with the sequencer as a `d_cosim` co-simulation of its RTL in the pattern, read, wake and power benches. The two write margins were then judged at every corner with `signoff sim signoff/linebank.toml write --corner C --samples 30`, and their worst is given. Rows not met, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below is from one `signoff run signoff/linebank.toml` of `.ci/run` on a clean clone, on the schematic (no layout is drawn yet), at the corner and sample that gave the worst value. The read, wake, sleep and power benches run the synthesised sequencer as transistors. The pattern bench runs it as a `d_cosim` co-simulation of the same RTL, because its runs would otherwise pass 30 minutes. Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below is from one `signoff run signoff/linebank.toml` of `.ci/run` 
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | First read after sleep in low mode at 0.72 V, a word whose bit lines stay high | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 
-The access and wake figures leave out the sequencer's own gate delays, which its RTL does not have, and the wake figure is taken on a first read of a word of ones, which q shows once the output latch opens; both stand in `signoff/pending`. The sleep figure comes from the sequencer's transistor netlist, and 0.46 uA of its 1.09 uA is the sequencer's leakage from vddl.
+The wake figure is taken on a first read of a word of ones, which q shows once the output latch opens, and a first read of zeros stands in `signoff/pending`. Of the sleep current, 0.46 uA is the sequencer's leakage from vddl.
 
 ## Using it
 
@@ -58,9 +58,9 @@ On a fresh machine with the tools below, from the project root:
     make all && signoff sim signoff/linebank.toml pattern --corner tt --at mode=0
     make test
 
-The first builds the sequencer netlist and the co-simulation image and simulates the pattern at the typical corner in fast mode; the second runs the project's tests. `.ci/run` does both and then `signoff run` on every configuration in `signoff/`.
+The first builds the sequencer netlist and the co-simulation image and simulates the pattern at the typical corner in fast mode. The second installs pytest into a virtual environment under `build/` and runs the project's tests. `.ci/run` does both and then `signoff run` on every configuration in `signoff/`.
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, Python 3 with pytest, and the kit under `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, Python 3 with its `venv` module, and the kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Pins
 
