@@ -146,3 +146,8 @@ Review of the first landing
      - medium
      - ``make test`` installs pytest into a virtual environment under ``build/``.
      - ``.ci/run`` calls ``make test`` with an empty HOME on a clean clone.
+   * - L8
+     - At ss, -20 C, 0.68 V (the stretch row) the read bench's first read ends 116 ns after its clock edge (``signoff sim`` of bench ``read`` there, with the sequencer's nets saved): the word line window lasts 88 ns and done rises after 93 ns, although q settles within 18 ns at 0.72 V. The sequencer is still busy at the next edge, 100 ns later, drops the second read, and q keeps its old data.
+     - serious
+     - None yet. The timer's window is several times longer than the bit line needs at the slow cold corner.
+     - Stretch row ``read_low_068`` (bench ``read``), which gives no figure there, listed in ``signoff/pending`` (``read_low_068_ss_cold``); the back-to-back bench stands in ``signoff/pending`` (``back_to_back_accesses``).

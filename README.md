@@ -28,28 +28,28 @@ Every figure below is from one `signoff run signoff/linebank.toml` of `.ci/run` 
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 2.1747 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Read access time, low mode, VDD 0.72 V | at most 40 | 11.058 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 |  | ns |  | not measured (stretch) |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.0165 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, low mode, VDD 0.72 V | at most 40 | 17.415 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Read access time, low mode, VDD 0.68 V | at most 60 |  | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | not measured (stretch): the read there was dropped, see below; 15.600 ns is the worst of the other nine runs (ss_cold, 85 C) |
 | Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 229.09 | mV | ff_hot temp=85 vdd=0.72 sample 6 | met on the schematic |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 10.14 | ns | tt mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 11.192 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 1.0883 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | missed on the schematic |
-| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 26.198 | uW | tt mode=0 vdd=1.2 | met on the schematic |
+| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 26.619 | uW | tt mode=0 vdd=1.2 | met on the schematic |
 | Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 |  | % |  | not measured |
 | Sequencer with the timed model, self-checking bench: failed checks | at most 0 |  |  |  | not measured |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
 | Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
 | Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 |  |  |  | not measured |
-| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 120.44 | mV | ss_cold mode=1 sample 6 | met on the schematic (every corner by `signoff sim`, 30 samples) |
-| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 1.5766 | ns | ss_cold mode=0 sample 9 | met on the schematic |
-| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 20.435 | ns | ss_cold mode=1 sample 6 | met on the schematic |
-| Half-selected zero in the written row: INV1's trip above q's peak, every mismatch sample, both modes | at least 0 | 146.05 | mV | ss_cold mode=1 sample 22 | met on the schematic (every corner by `signoff sim`, 30 samples) |
+| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 120.45 | mV | ss_cold mode=1 sample 6 | met on the schematic |
+| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 1.5775 | ns | ss_cold mode=0 sample 9 | met on the schematic |
+| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 20.434 | ns | ss_cold mode=1 sample 6 | met on the schematic |
+| Half-selected zero in the written row: INV1's trip above q's peak, every mismatch sample, both modes | at least 0 | 146.05 | mV | ss_cold mode=1 sample 22 | met on the schematic |
 | Writes of 1, 0 and 1 leave the cell right, every mismatch sample, both modes | at least 1 | 1 |  | tt mode=0 sample 1 | met on the schematic |
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | First read after sleep in low mode at 0.72 V, a word whose bit lines stay high | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 
-The wake figure is taken on a first read of a word of ones, which q shows once the output latch opens, and a first read of zeros stands in `signoff/pending`. Of the sleep current, 0.46 uA is the sequencer's leakage from vddl.
+At ss_cold, -20 C and 0.68 V the read bench's first read ends 116 ns after its clock edge (done rises after 93 ns, and the word line window alone lasts 88 ns, from a `signoff sim` of bench read at that corner with the sequencer's nets saved), so the sequencer drops the second read, 100 ns later, and q keeps its old data. The same slow window stands behind the back-to-back access bench in `signoff/pending`. The wake figure is taken on a first read of a word of ones, which q shows once the output latch opens, and a first read of zeros stands in `signoff/pending`. Of the sleep current, 0.46 uA is the sequencer's leakage from vddl.
 
 ## Using it
 
@@ -93,17 +93,17 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-CPU time of each bench's runs in that `signoff run` on 8 cores (one ngspice thread a run, eight at once), from each run's start and end. The whole of `.ci/run` took 67 minutes of wall time and 501 minutes of CPU.
+Time of each bench's runs in that `signoff run` on 8 cores (one ngspice thread a run, eight at once), from each run's start and end; a run uses one core, so this is its CPU time. The whole of `.ci/run` took 74 minutes of wall time and 537 minutes of CPU.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 33 min | 40 min (ss_cold, low mode) | 339 min |
-| read | 30 | 195 s | 233 s | 97 min |
-| wake | 20 | 111 s | 134 s | 37 min |
-| write | 180 | 5.1 s | 10.3 s | 15 min |
-| power | 1 | 12 min | 12 min | 12 min |
-| snm | 300 | 0.3 s | 0.5 s | 1.7 min |
-| sleep | 1 | 49 s | 49 s | 0.8 min |
+| pattern | 10 | 21 min | 25.3 min (tt, low mode) | 218 min |
+| read | 30 | 344 s | 424 s | 173 min |
+| wake | 20 | 275 s | 371 s | 93 min |
+| write | 300 | 6.0 s | 13.2 s | 29 min |
+| power | 1 | 21.5 min | 21.5 min | 21.5 min |
+| snm | 300 | 0.4 s | 0.7 s | 2.1 min |
+| sleep | 1 | 59 s | 59 s | 1.0 min |
 | logic | 1 | under 1 s | | |
 
-The write rows now run at every corner, which adds 240 runs of about 5 s. The pattern runs are over the 30 minutes a run that the plan budgets (8 min in fast mode, 16 min in low mode), because every simulation uses Gear integration with reltol=1e-4: looser settings stop with "timestep too small" in these circuits at 0.72 V. The bench is given 60 minutes, and its run time stands in `signoff/pending`.
+Pattern runs take 18.6 to 20.5 minutes in fast mode and 22.8 to 25.3 minutes in low mode, against the plan's budgets of 8 and 16 minutes and the 30 minutes a run that `signoff` allows. In a low-mode run at ss_cold, 85 % of the CPU time went into evaluating the devices, 2304 of them in the array, at 4.4 Newton iterations a point, with the step paced through each access (see the failure note on pattern run time). The read, wake, sleep and power benches run the sequencer as its 958 transistors, and a read run takes about 6 minutes where it took about 3 with the co-simulated sequencer at reltol=1e-4. CI as a whole takes 2.5 times the plan's 30 minutes, and finishes inside the 120 minutes that CI is given.
