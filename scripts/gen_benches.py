@@ -126,9 +126,10 @@ def pattern_cycles():
     return out
 
 
-# The pacer's period. With 10 ns, low-mode pattern runs at ss_cold took 27 minutes, 91 % of their
-# 16586 points inside the windows; with 20 ns they took 22 minutes with 12589 points and ran through
-# at ss_cold and sf_cold, 0.72 V, where a 1 ns step limit over the whole run had stopped
+# The pacer's period. In single signoff sim runs of the pattern in low mode, a 10 ns period took
+# 27 minutes at ss_cold, 91 % of its 16586 points inside the windows; 20 ns took 22 minutes with
+# 12589 points and ran through at ss_cold and sf_cold, where a 1 ns step limit over the whole run
+# had stopped
 PACER_PERIOD = 20e-9
 
 
@@ -152,7 +153,6 @@ def pacer(sequence, line):
         points += [f"{Timeline.expr(*end)} 1", f"{Timeline.expr(*end, 'tr')} 0"]
     omega = 2 * math.pi / PACER_PERIOD
     return [
-        ".options reltol=1e-3",
         f"vpace pace 0 pwl({' '.join(points)})",
         f"bpace_sin pace_sin 0 v = v(pace)*sin({omega:.8g}*time)",
         f"bpace_cos pace_cos 0 v = v(pace)*cos({omega:.8g}*time)",
@@ -166,8 +166,10 @@ def pattern():
     text, line = sources(sequence)
     out = [HEADER, "", "* pins", text, "* checkerboard"]
     out += initial_state(checkerboard)
+    # the pattern judges data, not timing, so it runs at reltol=1e-3 over the configuration's 3e-4;
     # a 0.5 ns step limit over the whole run took 29 minutes of CPU a low-mode run at tt and ss_cold
-    out += ["", "* step pacer"] + pacer(sequence, line)
+    # (single signoff sim runs of this bench), so the step is paced through the accesses alone
+    out += ["", "* step pacer", ".options reltol=1e-3"] + pacer(sequence, line)
     out += ["", tran(line.end, "per/2"), save("v(q0) v(q1) v(q2) v(q3)", all_cells()), ""]
     out += control_head()
     out += ["let read_errors = 0", "let cell_errors = 0", "let checks = 0"]

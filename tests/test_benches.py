@@ -63,7 +63,7 @@ def test_idle_edges_change_address_and_data():
 def pacer_level(cycles, per=20e-9, hold=2e-6, tr=100e-12):
     """The pacer's switch as a function of time, from the generated PWL at given parameters."""
     _, line = benches.sources(cycles)
-    source = benches.pacer(cycles, line)[1]
+    source = next(x for x in benches.pacer(cycles, line) if x.startswith("vpace "))
     body = source[source.index("pwl(") + 4:source.rindex(")")].split()
     times = [eval(x.strip("{}"), {"per": per, "hold": hold, "tr": tr}) for x in body[0::2]]
     levels = [float(x) for x in body[1::2]]
