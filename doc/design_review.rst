@@ -117,12 +117,12 @@ Review of the first landing
      - None yet.
      - Row ``sleep_current`` (bench ``sleep``), which prints each supply's share. The miss stands in ``signoff/pending``.
    * - L2
-     - The read and wake figures came from the sequencer as an RTL co-simulation with 100 ps delays, 0.6 to 6 ns faster than on transistors.
+     - The read and wake figures came from the sequencer as an RTL co-simulation with 100 ps delays, 0.6 to 6 ns faster than on transistors (the first landing's sign-off run against ``signoff sim`` runs of bench ``read`` with the transistor sequencer).
      - serious
      - trtol=1 in every simulation lets the synthesised sequencer run as transistors (see the failure notes).
      - Rows ``read_fast``, ``read_low``, ``wake``, ``wake_low_retention``, ``wake_low_first_read``, ``sleep_current`` and ``active_power`` run the sequencer as transistors. Bench ``pattern`` keeps the co-simulation.
    * - L3
-     - In low mode at ss, -20 C, 0.72 V a read with the transistor sequencer ends about 82 ns after its clock edge, leaving 18 ns of a 100 ns cycle before mismatch and sf.
+     - In low mode at ss, -20 C, 0.72 V a read with the transistor sequencer ends 79 ns after its clock edge (rd released; the word line window lasts 58 ns), leaving 21 ns of a 100 ns cycle before mismatch and sf (``signoff sim`` of bench ``read`` there, with the sequencer's nets saved).
      - serious
      - None yet.
      - Not covered yet. A back-to-back access bench stands in ``signoff/pending`` (``back_to_back_accesses``).
@@ -132,12 +132,12 @@ Review of the first landing
      - None yet.
      - Not covered yet, listed in ``signoff/pending`` (``wake_read_of_zeros``).
    * - L5
-     - The read path is judged on nominal devices only, and the sense trip falls to 34 % of vddp at ss, -20 C, 0.72 V.
+     - The read path is judged on nominal devices only, and the sense trip falls to 33.5 % of vddp at ss, -20 C, 0.72 V (``signoff sim`` of bench ``block_sense`` there).
      - medium
      - None yet.
      - Not covered yet. A read-margin bench with mismatch stands in ``signoff/pending`` (``read_margin_mismatch``).
    * - L6
-     - A pattern run took up to 40 minutes and CI 67 minutes, before the transistor sequencer was added.
+     - A pattern run took up to 40 minutes and CI 67 minutes in the first landing's ``.ci/run``, before the transistor sequencer was added.
      - serious
      - reltol=3e-4 with a 0.5 ns step limit in place of reltol=1e-4, and in the pattern reltol=1e-3 with the step paced only through the accesses (see the failure notes).
      - The CPU table in ``README.md``, from the sign-off run named there.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix.
+Each failure met while the first cut was built, with its cause and the fix. A figure comes from the bench or run that its note names. The notes on the cell's leakage and on back-to-back accesses name none: their figures are from runs of the first cut whose decks are not in the project.
 
 Slow low-mode write of a 1
 --------------------------
@@ -31,17 +31,17 @@ The first read bench changed ce at the rising edge of a clock cycle that should 
 Transient stopped in the synthesised sequencer
 ----------------------------------------------
 
-With the sequencer as its synthesised netlist of kit cells, the macro's transient stopped with "timestep too small" at a few fixed instants, as done rose and clocked the window flop, and in low mode as the accept gate's high-fanout output crossed mid-supply after ce rose. Gmin, abstol, maxord, itl4, rshunt, cshunt and the choice of solver did not cure it. The cause was step control. At ngspice's default trtol of 7, Gear let the step grow to 0.5 to 1.5 ns across a logic edge, and Newton then failed at every step. A circuit with any XSPICE device already runs at trtol=1, which is why the co-simulated benches never stopped. Every simulation now sets trtol=1 and limits the transient step to 0.5 ns, and the read, wake, sleep and power benches run the sequencer as transistors. The first cut ran those benches with a ``d_cosim`` co-simulation of the RTL instead, whose 100 ps delays made the read 0.6 to 6 ns faster than on transistors. Only the pattern bench keeps the co-simulation, because its runs would pass 30 minutes with the transistor sequencer.
+With the sequencer as its synthesised netlist of kit cells, the macro's transient stopped with "timestep too small" at a few fixed instants, as done rose and clocked the window flop, and in low mode as the accept gate's high-fanout output crossed mid-supply after ce rose. Gmin, abstol, maxord, itl4, rshunt, cshunt and the choice of solver did not cure it. The cause was step control. At ngspice's default trtol of 7, Gear let the step grow to 0.5 to 1.5 ns across a logic edge in the ``signoff sim`` runs that stopped, and Newton then failed at every step. A circuit with any XSPICE device already runs at trtol=1, which is why the co-simulated benches never stopped. Every simulation now sets trtol=1 and limits the transient step to 0.5 ns, and the read, wake, sleep and power benches run the sequencer as transistors. The first cut ran those benches with a ``d_cosim`` co-simulation of the RTL instead, whose 100 ps delays made the read 0.6 to 6 ns faster than on transistors (the first cut's sign-off run against ``signoff sim`` runs of bench read with the transistor sequencer). Only the pattern bench keeps the co-simulation, because its runs would pass 30 minutes with the transistor sequencer.
 
 Solver tolerance
 ----------------
 
-reltol=1e-3 with Gear stopped once at ss, -20 C and 0.72 V while the timer's delay chain ramped, so the first cut ran at reltol=1e-4, and a pattern run took up to 40 minutes. With the 0.5 ns step limit reltol=1e-3 ran through, but moved the transistor read at ss, -20 C, 0.72 V from 17.35 ns to 17.61 ns (1.5 %). reltol=3e-4 moved it to 17.42 ns (0.35 %) and the fast-mode read at 1.08 V from 3.012 ns to 3.017 ns, at 0.80 to 0.84 of the CPU, and is the setting used.
+reltol=1e-3 with Gear stopped once at ss, -20 C and 0.72 V while the timer's delay chain ramped, so the first cut ran at reltol=1e-4, and a pattern run took up to 40 minutes in its sign-off run. In single ``signoff sim`` runs of bench read with the transistor sequencer and the 0.5 ns step limit, reltol=1e-3 ran through, but moved the transistor read at ss, -20 C, 0.72 V from 17.35 ns to 17.61 ns (1.5 %). reltol=3e-4 moved it to 17.42 ns (0.35 %) and the fast-mode read at 1.08 V from 3.012 ns to 3.017 ns, at 0.80 to 0.84 of the CPU, and is the setting used.
 
 Pattern run time
 ----------------
 
-With the 0.5 ns step limit over the whole run and reltol=1e-3, a low-mode pattern run took 29 minutes of CPU at tt and at ss_cold, against 30 minutes a run, and reltol=3e-4 took over 31 minutes. Most of a low-mode run is idle: every other clock edge starts no access and the clock is held for 2 us twice. A step limit of per/40 (2.5 ns) stopped with "timestep too small" at ss_cold and sf_cold in low mode, and 1 ns at reltol=1e-3 stopped at ss_cold, because the sequencer's own edges inside an access are not breakpoints of the sources. The pattern deck now sets reltol=1e-3 and paces the step only where it matters: a sine and a cosine on isolated nodes are switched on through the reset and for one period after every access edge, and the step limit elsewhere is half a period. With a 10 ns pacer period, low-mode runs took 25 to 27 minutes (CPU) at the five corners and fast-mode runs 18 to 19 minutes at ss_cold, tt and ff_hot, all with 0 errors; a 20 ns period brought the low-mode run at ss_cold to 22 minutes, 4.4 Newton iterations a point and 25 % of points rejected, and ran through at sf_cold as well. Of that run's CPU time, 85 % went into evaluating the devices, 2304 of them in the array, so a run cannot be made much cheaper without fewer devices or fewer points.
+The figures here are from single ``signoff sim`` runs of bench pattern at the corners named. With the 0.5 ns step limit over the whole run and reltol=1e-3, a low-mode pattern run took 29 minutes of CPU at tt and at ss_cold, against 30 minutes a run, and reltol=3e-4 took over 31 minutes. Most of a low-mode run is idle: every other clock edge starts no access and the clock is held for 2 us twice. A step limit of per/40 (2.5 ns) stopped with "timestep too small" at ss_cold and sf_cold in low mode, and 1 ns at reltol=1e-3 stopped at ss_cold, because the sequencer's own edges inside an access are not breakpoints of the sources. The pattern deck now sets reltol=1e-3 and paces the step only where it matters: a sine and a cosine on isolated nodes are switched on through the reset and for one period after every access edge, and the step limit elsewhere is half a period. With a 10 ns pacer period, low-mode runs took 25 to 27 minutes (CPU) at the five corners and fast-mode runs 18 to 19 minutes at ss_cold, tt and ff_hot, all with 0 errors; a 20 ns period brought the low-mode run at ss_cold to 22 minutes, with 4.4 Newton iterations a point and 25 % of points rejected in ngspice's ``rusage``, and ran through at sf_cold as well. Of that run's CPU time, 85 % went into evaluating the devices, 2304 of them in the array, so a run cannot be made much cheaper without fewer devices or fewer points.
 
 Pattern that wrote only ones
 ----------------------------
