@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation, and the first landing once more, with simulations of the landed design. Each finding is listed with the case that fails, its severity, the fix taken and the run or test that covers it. Rows and benches are named as in ``signoff/linebank.toml``; where a run is not in place yet the entry says so and the item stands in ``signoff/pending``.
+The findings come from two readings of the plan with hand calculation before design work, and from simulations of the first landed design. Each finding is listed with the case that fails, its severity, the fix taken and the run or test that covers it. Rows and benches are named as in ``signoff/linebank.toml``; where a run is not in place yet the entry says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
