@@ -24,10 +24,6 @@ def column():
     lines.append("* column ends")
     lines.append("xprecharge rbl wbl pre wpu vddp precharge")
     lines.append("xvgswitch vg vgn vgp vddp vss vgswitch")
-    lines.append("")
-    lines.append("* estimated wire loads")
-    for net in ("wbl", "rbl", "vg", "wwlb"):
-        lines.append(f"cwire_{net} {net} vss {COLUMN_WIRE_FF}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -54,6 +50,12 @@ def array():
         nets += [f"rwl{r}" for r in rows]
         nets += [f"pre{m}", f"wpu{m}", f"vgn{m}", f"vgp{m}", "vdd", "vddp", "vss"]
         lines.append(f"xcolumn{c} " + " ".join(nets) + " column")
+    lines.append("")
+    lines.append("* estimated column wire loads, kept out of the column so that its schematic matches its layout")
+    for c in columns:
+        m = c % WORDS
+        for net, name in (("wbl", f"wbl{c}"), ("rbl", f"rbl{c}"), ("vg", f"vg{c}"), ("wwlb", f"wwlb{m}")):
+            lines.append(f"cwire_{net}{c} {name} vss {COLUMN_WIRE_FF}f")
     lines.append("")
     lines.append("* estimated row wire loads")
     for r in rows:
