@@ -1,13 +1,16 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 
-SEQ_PORTS = clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood \
+SEQ_PORTS = clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood cgood \
 	dout0 dout1 dout2 dout3 q0 q1 q2 q3 ready ra0 ra1 ra2 ra3 wlreq wr \
-	rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3 dr0 dr1 dr2 dr3 wden rd vddl vss
+	rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3 dr0 dr1 dr2 dr3 wden rd vddc vddl vss
 
-.PHONY: all seq cosim generated logic test clean
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: seq cosim
+.PHONY: all seq cosim layout rules plot crossings generated logic test clean
+
+all: seq cosim layout
 
 seq: build/linebank_seq.spice
 
@@ -17,6 +20,24 @@ cosim: build/seq_cosim.vvp
 build/seq_cosim.vvp: benches/seq_cosim.sv rtl/linebank_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ benches/seq_cosim.sv rtl/linebank_seq.sv
+
+# the drawn column and the bit cell alone; one run writes both
+layout: build/gds/column.gds
+
+build/gds/column.gds build/gds/bitcell.gds &: scripts/draw_column.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r scripts/draw_column.py
+
+# LU.b and the wide-metal spacing rules on the drawn column, by the project's own script; fails on a violation
+rules: build/gds/column.gds
+	$(PYTHON) scripts/rule_check.py build/gds/column.gds --top column --require Metal2,Metal3 --strict
+
+# doc/column.png, committed
+plot: build/gds/column.gds scripts/plot_column.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r scripts/plot_column.py
+
+# every block bench at the crossings of the specification's ranges, written to doc/crossings.rst
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # committed netlists and bench includes, written again from their scripts; tests/test_generated.py
 # fails where the committed ones differ
@@ -30,7 +51,7 @@ build/linebank_seq.json: rtl/linebank_seq.sv scripts/synth_seq.tcl
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/synth_seq.log -c scripts/synth_seq.tcl
 
 build/linebank_seq.spice: build/linebank_seq.json scripts/seq_spice.py
-	$(PYTHON) scripts/seq_spice.py --ports "$(SEQ_PORTS)" -o $@ $<
+	$(PYTHON) scripts/seq_spice.py --ports "$(SEQ_PORTS)" --domain linebank_seq_core=vddc -o $@ $<
 
 logic:
 	sh scripts/logic_bench.sh

@@ -9,7 +9,7 @@ rsup_vddl sup_vddl vddl 0.5
 * static pins
 vsrc_mode src_mode 0 {mode*vpin}
 rsrc_mode src_mode mode {rsrc}
-vsrc_rst src_rst 0 pwl(0 0 {2*per} 0 {2*per+tr} {vpin})
+vsrc_rst src_rst 0 pwl(0 {rst_start*vpin} {2*per} {rst_start*vpin} {2*per+tr} {vpin})
 rsrc_rst src_rst rst_n {rsrc}
 
 * references

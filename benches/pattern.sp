@@ -10,6 +10,7 @@ linebank pattern: checkerboard, 16 inverse words written and read back
 .param hold=2u
 .param tr=100p
 .param rsrc=200
+.param rst_start=0
 
 vsrc_sleep src_sleep 0 0
 rsrc_sleep src_sleep sleep {rsrc}

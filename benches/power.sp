@@ -10,13 +10,14 @@ linebank active power: reads alternating with writes at 20 MHz
 .param hold=0
 .param tr=100p
 .param rsrc=200
+.param rst_start=0
 
 vsrc_sleep src_sleep 0 0
 rsrc_sleep src_sleep sleep {rsrc}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
-.include $ROOT/cells/linebank.spice
+.include $ROOT/benches/linebank_cosim.inc
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/power.inc
 .end

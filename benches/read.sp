@@ -10,6 +10,8 @@ linebank read access: farthest word, both data values, adverse column
 .param hold=0
 .param tr=100p
 .param rsrc=200
+* no reset pulse: the core is held clear while its supply comes up, and q is preset
+.param rst_start=1
 
 vsrc_sleep src_sleep 0 0
 rsrc_sleep src_sleep sleep {rsrc}

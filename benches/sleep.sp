@@ -1,4 +1,4 @@
-linebank sleep current: vdd, vwl and vddl settled in sleep
+linebank sleep current: vdd, vwl and vddl settled in sleep, entered from an idle macro
 .param mode=1
 .param vfast={vdd}
 .param vlow={vdd_low}
@@ -10,14 +10,14 @@ linebank sleep current: vdd, vwl and vddl settled in sleep
 .param hold=0
 .param tr=100p
 .param rsrc=200
+.param rst_start=0
 
-* sleep from the start, every other pin low
-vsrc_sleep src_sleep 0 {vpin}
+.include $ROOT/benches/sleep.inc
+vsrc_sleep src_sleep 0 pwl(0 0 {tsleep} 0 {tsleep+tr} {vpin})
 rsrc_sleep src_sleep sleep {rsrc}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
 .include $ROOT/cells/linebank.spice
 .include $ROOT/benches/macro.inc
-.include $ROOT/benches/sleep.inc
 .end

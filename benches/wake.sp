@@ -10,6 +10,8 @@ linebank wake: sleep with discharged periphery, wake, then the first read
 .param hold=0
 .param tr=100p
 .param rsrc=200
+* no reset pulse: the core is held clear in sleep, and a pulse would clear the preset output latches
+.param rst_start=1
 .param tfirst='mode > 0.5 ? 30n : 10n'
 
 .include $ROOT/benches/wake.inc

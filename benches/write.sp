@@ -6,12 +6,15 @@ write and half-select of one bitcell
 .param low_mode = {mode}
 .param vcell = 'low_mode > 0.5 ? low_supply : fast_supply'
 .param vword = 'low_mode > 0.5 ? low_supply + lift : fast_supply'
-.param window = 'low_mode > 0.5 ? 40n : 5n'
+.param window = 'low_mode > 0.5 ? 50n : 8n'
 .param lead = 'low_mode > 0.5 ? 2n : 0.5n'
 .param lag = 'low_mode > 0.5 ? 1.5n : 0.3n'
 .param rest = 'low_mode > 0.5 ? 4n : 1n'
 .param edge = 100p
 .param start = 2n
+* wwlb, the pull-up and the data keep a window of 50 ns (8 ns in fast mode), longer than the
+* timer's at every corner, so the column's floating zeros are held for longer than in the macro;
+* only the word line takes the timer's window
 .param wwlb_low = 'edge + lead + edge + window + edge + lag'
 .param period = 'wwlb_low + edge + rest'
 .param wwl_delay = 'start + edge + lead'
@@ -23,8 +26,27 @@ vsupply vdd 0 {vcell}
 vperiphery vddp 0 {vcell}
 vwl_supply vwl 0 {vword}
 
-* control blocks cannot read .param, so the stop time reaches them as a node voltage
+* control blocks cannot read .param, so these reach them as node voltages
 vstop stop_time 0 {stop}
+vwwl_delay wwl_delay_time 0 {wwl_delay}
+vperiod period_time 0 {period}
+vwindow_max window_max_time 0 {window}
+
+* timer, whose window sets the word line's high time at each corner and sample
+.param tw_start = 1n
+.param tw_long = 'low_mode > 0.5 ? 100n : 12n'
+.param tw_stop = 'tw_start + tw_long + 5n'
+vtw_stop tw_stop_time 0 {tw_stop}
+vwlreq wlreq_drive 0 pwl(0 0 {tw_start} 0 {tw_start+edge} {vcell} {tw_start+tw_long} {vcell} {tw_start+tw_long+edge} 0)
+rwlreq wlreq_drive wlreq 300
+vmode mode_drive 0 {low_mode*vcell}
+rmode mode_drive mode 300
+xtimer wlreq mode wlen dwl done vddp vwl 0 timer
+xwlen_n 0 wlen 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xwlen_p vddp wlen vddp vddp sg13_lv_pmos w=1u l=0.13u
+cwlen wlen 0 5f
+xdwl_load dwl_in dwl vddp 0 sg13g2_inv_1
+xdone_load done_in done vddp 0 sg13g2_inv_1
 
 * addressed row: word-line driver, and 14 more cells at up to 1.4 fF each with 12 fF of wire
 vwwl wwl_drive 0 pulse(0 {vword} {wwl_delay} {edge} {edge} {window} {period})
@@ -91,7 +113,42 @@ rforce_h force q_h 1
 .ic v(q_i9)=0 v(q_i10)=0 v(q_i11)=0 v(q_i12)=0 v(q_i13)=0 v(q_i14)=0 v(q_i15)=0
 
 .control
-save v(q_w) v(qb_w) v(q_h) v(qb_h) v(wwl) v(wwlb) v(vdd) v(vwl) v(stop_time)
+save v(q_w) v(qb_w) v(q_h) v(qb_h) v(wwl) v(wwlb) v(vdd) v(vwl) v(stop_time) v(tw_stop_time)
+save v(wlreq) v(wlen) v(xtimer.dummy_rwl) v(done) v(wwl_delay_time) v(period_time) v(window_max_time)
+
+* the word line stays high from the dummy line's rise to done, plus the fall of wlen; the
+* sequencer's own delay from done to wlreq is left out, so the write gets slightly less time
+op
+let tw_half = v(vdd)/2
+let tw_half_word = v(vwl)/2
+let tw_end = v(tw_stop_time)
+set tw_half = $&tw_half
+set tw_half_word = $&tw_half_word
+set tw_end = $&tw_end
+let wwl_on = v(vwl)
+let wwl_at = v(wwl_delay_time)
+let wwl_every = v(period_time)
+let window_max = v(window_max_time)
+set wwl_on = $&wwl_on
+set wwl_at = $&wwl_at
+set wwl_every = $&wwl_every
+set window_max = $&window_max
+tran 100p $tw_end 0 0.5n
+meas tran dummy_rise when v(xtimer.dummy_rwl)=$tw_half_word rise=1
+meas tran done_rise when v(done)=$tw_half rise=1
+meas tran wlreq_fall when v(wlreq)=$tw_half fall=1
+meas tran wlen_fall when v(wlen)=$tw_half fall=1
+let window_s = done_rise - dummy_rise + wlen_fall - wlreq_fall
+let window_ns = window_s*1e9
+print window_ns
+if window_s gt $window_max
+  echo "the timer's window passes the bench's wwlb window, no figures"
+  quit
+end
+* a new pulse in place of alterparam and reset, which would read the kit's cell library again
+alter @vwwl[pulse] = [ 0 $wwl_on $wwl_at 100p 100p $&window_s $wwl_every ]
+destroy all
+
 op
 let supply = v(vdd)
 let half_cell = v(vdd)/2
@@ -116,7 +173,7 @@ set trip_half = $&trip_half
 * write 1, write 0, write 1
 alter rforce_w 1e12
 alter rforce_h 1e12
-tran 50p $stop
+tran 50p $stop 0 0.5n
 meas tran window_open when v(wwl)=$half_word rise=1
 * the ceiling is taken before m5 starts to conduct on the falling word line
 meas tran window_close when v(wwl)=$near_word fall=1

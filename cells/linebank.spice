@@ -1,8 +1,9 @@
 .subckt linebank clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 mode sleep rst_n ready vdd vwl vddl vss
 * sequencer, pin registers, output latches
-xseq clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood dout0 dout1 dout2 dout3
+xseq clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood cgood dout0 dout1 dout2 dout3
 + q0 q1 q2 q3 ready ra0 ra1 ra2 ra3 wlreq wr rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3
-+ dr0 dr1 dr2 dr3 wden rd vddl vss linebank_seq
++ dr0 dr1 dr2 dr3 wden rd vddc vddl vss linebank_seq
+xseqgate sleep vddc cgood vddl vss seqgate
 
 * sleep headers, clamps, ready
 xpowergate sleep vddp vwlp clamp pgood vdd vwl vss powergate

@@ -39,21 +39,14 @@ XMN14 dwl_n dummy_rwl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp12
 XMP13 dwl dwl_n vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1 $ chain input, done gate and one cell input
 XMN15 dwl dwl_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same load as xmp13
 
-* mode 0 window: each stage adds 0.7 ns at tt 1.2 V
+* window: each stage adds 0.7 ns at tt 1.2 V and 2.6 ns at tt 0.8 V. Mode 1 taps after four
+* stages, since a six-stage window ran three times the read at 0.72 V and left the restore
+* little of a 100 ns cycle at ss, -20 C
 xshort1 dwl chain1 vddp vss timer_stage
 xshort2 chain1 chain2 vddp vss timer_stage
 xshort3 chain2 chain3 vddp vss timer_stage
 xshort4 chain3 chain4 vddp vss timer_stage
 xshort5 chain4 tap_s vddp vss timer_stage
-
-* mode 1 extension, held in reset in mode 0
-XMP14 ext_n tap_s vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, off the timed edge
-XMP15 ext_n mode vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, static input
-XMN16 ext_n tap_s ext_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, off the timed edge
-XMN17 ext_s mode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, static input
-XMP16 ext ext_n vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ one stage input
-XMN18 ext ext_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one stage input
-xlong1 ext tap_l vddp vss timer_stage
 
 * tap select
 XMP17 mode_n mode vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, static
@@ -62,9 +55,9 @@ XMP18 sel_s tap_s vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum, the sele
 XMP19 sel_s mode_n vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMN20 sel_s tap_s sel_s_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMN21 sel_s_s mode_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp18
-XMP20 sel_l tap_l vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18
+XMP20 sel_l chain4 vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMP21 sel_l mode vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18
-XMN22 sel_l tap_l sel_l_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp18
+XMN22 sel_l chain4 sel_l_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMN23 sel_l_s mode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMP22 tap sel_s vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18
 XMP23 tap sel_l vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same as xmp18

@@ -57,3 +57,28 @@ Back-to-back low-mode accesses at ss, -20 C
 -------------------------------------------
 
 At 0.72 V and ss, -20 C the sequencer needs about 11 ns after the dummy word line falls to restore a write, and its accept gate another 8 ns to settle, so accesses at 25 MHz dropped an edge. The low mode is specified up to 10 MHz, and at 100 ns a cycle the next edge is accepted.
+
+Sequencer leakage in sleep
+--------------------------
+
+The sequencer's kit cells drew 0.46 uA from vddl in sleep at ff, 85 C, 0.8 V, more than the cells of the array (bench ``sleep``). Its flops and access logic now sit in a core on their own supply (vddc) behind a PMOS header in block ``seqgate``, which turns off with sleep. Only the output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up (cgood), and its select outputs into the always-on WWLB drivers are forced low meanwhile, so a core that powers up in a random state selects nothing.
+
+Core supply pumped up by the clock
+----------------------------------
+
+In the first run of the wake bench with the gated core, vddc rose above 5 % of vdd during sleep, with clk running and the header off. The clock's edges couple into the unpowered core's cells through their gate overlap, and the junctions to the core's n-wells rectify the charge onto vddc. clk now reaches the core through an AND gate on vddl with the core's awake signal. The other pins reach only cell gates in the core and are not gated, because 13 more gates on vddl raised its sleep share from 0.131 uA to 0.175 uA (``signoff sim`` of bench sleep at ff_hot).
+
+Read bit line coupled to the virtual ground
+-------------------------------------------
+
+In the first drawing of the column, the rbl and vg tracks ran side by side on Metal2 with 12.3 fF between them. When vg fell at the start of a read, rbl drooped from 1.08 V to 0.67 V before the word line rose (bench ``column_read`` at ss_cold, extracted), which would read a stored 1 as a 0. The vss strap now runs between them, which leaves 0.2 fF. wbl was moved away from wwlb for the same reason, from 10.8 fF to 4.3 fF.
+
+Low-mode window three times the read
+------------------------------------
+
+With five timer stages and a mode-1 extension stage, the low-mode window at 0.72 V was 26.7 ns at tt, 54.4 ns at ss_cold and 37.8 ns at sf_cold (bench ``block_timer``), about three times the read at every corner, because the stages' four-high NMOS stacks slow more at low supply than the read path. A read at ss, -20 C then ended 79 ns into its 100 ns cycle, and at 0.68 V the next read was dropped. Mode 1 now taps the chain after four stages, which gives 18.0, 36.6 and 25.4 ns at those corners. The write bench now takes its word-line window from the timer in the same run, rather than assuming 40 ns.
+
+Solver tolerance on the transistor sequencer
+--------------------------------------------
+
+In single ``signoff sim`` runs of bench read at ss, -20 C, 0.72 V with the transistor sequencer, reltol=1e-3 moved the access from 17.415 ns to 17.61 ns (1.1 %) at 0.79 of the CPU, and reltol=5e-4 moved it to 17.458 ns (0.25 %) at 0.96 of the CPU. Neither was adopted: the first moves a figure by more than 1 %, and the second saves little. The read bench was made cheaper instead, by starting with q preset to the inverse of the word read and with the core's supply at 0, which holds the core clear while it comes up, in place of a reset pulse and a first read. A run at ss, -20 C, 0.72 V, now with the drawn column extracted, took 262 s of CPU where the earlier bench on the schematic took 517 s.

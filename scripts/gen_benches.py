@@ -41,6 +41,16 @@ def sample_index(edge):
     return f"let n = floor(mean(time lt ({periods}*per+{holds}*hold-per/20))*length(time) + 0.5) - 1"
 
 
+def preset(q_values):
+    """Start without a reset pulse: the core's supply starts at 0, so the core is held clear until
+    its header has brought it up, and the output latches hold the given values."""
+    out = [".ic v(xdut.vddc)=0"]
+    for bit, value in enumerate(q_values):
+        high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
+        out.append(f".ic v(xdut.xseq.xq{bit}.qint)={high} v(xdut.xseq.xq{bit}.qint_b)={low} v(q{bit})={high}")
+    return out
+
+
 def control_head():
     return [
         ".control",
@@ -133,7 +143,7 @@ def pattern_cycles():
 PACER_PERIOD = 20e-9
 
 
-def pacer(sequence, line):
+def pacer(sequence, line, extra=()):
     """Sine and cosine of PACER_PERIOD on isolated nodes, switched on from the start to the end of
     the reset and for one period after every access edge. Their truncation error keeps Gear's step
     short through an access, where the sequencer's own edges are not breakpoints, and lets it grow
@@ -146,6 +156,7 @@ def pacer(sequence, line):
             windows[-1][1] = (edge[0] + 1, edge[1])
         else:
             windows.append([edge, (edge[0] + 1, edge[1])])
+    windows += [list(window) for window in extra]
     points = ["0 1"]
     for index, (start, end) in enumerate(windows):
         if index:
@@ -195,6 +206,77 @@ def pattern():
     return "\n".join(out) + "\n"
 
 
+# accesses back to back
+
+# (row, word, data) of a write, or (row, word, None) of a read; reads follow writes to the same
+# row and word, to the same row's other words, and reads follow reads
+# eight accesses, since a low-mode run costs about two CPU minutes an access at ss_cold
+BACK_TO_BACK = [(3, 0, 0b0101), (3, 0, None), (3, 1, 0b1100), (3, 2, None), (12, 3, None), (12, 3, 0b0011),
+                (7, 2, 0b1001), (12, 3, None)]
+
+
+def backtoback_cycles():
+    memory = {(r, c): checkerboard(r, c) for r in range(ROWS) for c in range(COLUMNS)}
+    out = []
+    for row, word, data in BACK_TO_BACK:
+        address = row << 2 | word
+        if data is None:
+            value = [memory[(row, 4 * bit + word)] for bit in range(4)]
+            out.append(Cycle(ce=1, we=0, address=address, data=0b1111 ^ sum(v << b for b, v in enumerate(value)),
+                             checks=value))
+        else:
+            for bit in range(4):
+                memory[(row, 4 * bit + word)] = (data >> bit) & 1
+            out.append(Cycle(ce=1, we=1, address=address, data=data))
+    out.append(Cycle(ce=0))
+    return out
+
+
+def backtoback_final(row, column):
+    word = column % WORDS
+    value = checkerboard(row, column)
+    for r, w, data in BACK_TO_BACK:
+        if data is not None and (r, w) == (row, word):
+            value = (data >> (column // WORDS)) & 1
+    return value
+
+
+def backtoback():
+    """An access at every edge; each read is sampled before the next edge, every cell at the end,
+    and each access's end (rd or wden low) is timed from its edge."""
+    sequence = backtoback_cycles()
+    text, line = sources(sequence, start=1)
+    out = [HEADER, "", "* pins", text, "* checkerboard"]
+    out += initial_state(checkerboard)
+    out += ["", "* core powered up from 0, q at 0"] + preset([0, 0, 0, 0])
+    out += ["", tran(line.end), save("v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden)", all_cells()), ""]
+    out += control_head()
+    out += ["let read_errors = 0", "let cell_errors = 0", "let checks = 0", "let busy = 0"]
+    for index, cycle in enumerate(sequence):
+        if not cycle.ce:
+            continue
+        edge = line.edges[index]
+        phase = "wden" if cycle.we else "rd"
+        out += [f"let t = {edge[0]}*per + {edge[1]}*hold - per/4",
+                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
+                f"let busy = max(busy, end{index})"]
+        if cycle.checks:
+            out.append(sample_index(line.edges[index + 1]))
+            out += read_checks(range(4), cycle.checks)
+    out += cell_checks(backtoback_final)
+    expected = ROWS * COLUMNS + 4 * sum(1 for c in sequence if c.checks)
+    out += ["let errors = read_errors + cell_errors",
+            "let busy_ns = busy*1e9",
+            f"if checks = {expected}",
+            '  echo "errors = $&errors"',
+            '  echo "busy_ns = $&busy_ns"',
+            "else",
+            f'  echo "only $&checks of {expected} checks ran, no error count"',
+            "end",
+            ".endc"]
+    return "\n".join(out) + "\n"
+
+
 # read access
 
 TARGET_ROW = 15
@@ -212,18 +294,19 @@ def read_state(row, column):
 
 
 def read_cycles():
-    return [Cycle(ce=1, we=0, address=NEIGHBOUR_ROW << 2 | TARGET_WORD),
-            Cycle(ce=1, we=0, address=TARGET_ROW << 2 | TARGET_WORD,
+    return [Cycle(ce=1, we=0, address=TARGET_ROW << 2 | TARGET_WORD,
                   checks=[(TARGET_DATA >> bit) & 1 for bit in range(4)])]
 
 
 def read():
-    """The neighbour's read leaves every q at the inverse, so each bit of the target read moves."""
+    """q starts at the inverse of the target word, so each bit of the read moves."""
     sequence = read_cycles()
-    text, line = sources(sequence)
-    measured = line.edges[1]
+    text, line = sources(sequence, start=1)
+    measured = line.edges[0]
     out = [HEADER, "", "* pins", text, "* farthest word, its columns adverse"]
     out += initial_state(read_state)
+    out += ["", "* core powered up from 0, q at the inverse of the target word"]
+    out += preset([1 - c for c in sequence[0].checks])
     out += ["", tran(line.end), save("v(clk) v(q0) v(q1) v(q2) v(q3)"), ""]
     out += control_head()
     out += [f"let t0 = {measured[0]}*per + {measured[1]}*hold - per/4", "let worst = 0"]
@@ -233,7 +316,7 @@ def read():
         out.append(f"let worst = max(worst, access{bit})")
     out.append(sample_index(line.end))
     out += ["let read_errors = 0", "let checks = 0"]
-    out += read_checks(range(4), sequence[1].checks)
+    out += read_checks(range(4), sequence[0].checks)
     out += [
         "if read_errors + abs(checks - 4) = 0",
         "  let access_ns = worst*1e9",
@@ -248,13 +331,22 @@ def read():
 
 # wake
 
-WAKE_ROW = 0
+WAKE_ROW = 15
 WAKE_WORD = 1
-SLEEP_PERIODS = 4
+WAKE_DATA = 0b1100     # bits 0 and 1 discharge their bit lines and move q from its preset 1
+SLEEP_PERIODS = 2
+
+
+def wake_state(row, column):
+    if (row, column % WORDS) == (WAKE_ROW, WAKE_WORD):
+        return (WAKE_DATA >> (column // WORDS)) & 1
+    return checkerboard(row, column)
 
 
 def wake():
-    """Sleep from the start, every switched node discharged, ce high throughout; wake, then one read."""
+    """Sleep from the start, every switched node discharged, ce high throughout, q preset to ones;
+    wake, then one read of a word farthest from the periphery whose zeros must discharge their
+    bit lines and move q, and whose ones must find them precharged."""
     sleeping = [Cycle(ce=1, we=1, address=0b111111, data=0b0000) for _ in range(SLEEP_PERIODS)]
     sequence = [Cycle(ce=0)] + sleeping + [
         Cycle(ce=1, we=0, address=WAKE_ROW << 2 | WAKE_WORD),
@@ -265,43 +357,59 @@ def wake():
     out = [HEADER, "", "* pins", text]
     out.append(f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold - tfirst'")
     out += ["* data in the cells"]
-    out += initial_state(checkerboard)
+    out += initial_state(wake_state)
+    out += ["", "* output latches holding ones"]
+    for bit in range(4):
+        out.append(f".ic v(xdut.xseq.xq{bit}.qint)={{vcell}} v(xdut.xseq.xq{bit}.qint_b)=0 v(q{bit})={{vcell}}")
     out += ["", "* switched nodes at their discharged sleep level"]
-    switched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
+    switched = ["xdut.vddp", "xdut.vwlp", "xdut.vddc"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)] + [f"xdut.xarray.vg{c}" for c in range(COLUMNS)]
     for name in switched:
         out.append(f".ic v({name})=0")
+    # vddc starts at 0 too but is not watched, since the pins' edges couple tens of mV onto the
+    # unpowered core
     watched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)]
     out += ["", tran(line.end), save("v(sleep) v(q0) v(q1) v(q2) v(q3) v(ref_twake)",
                                   " ".join(f"v({n})" for n in watched), all_cells()), ""]
     out += control_head()
     out += ["let twake = v(ref_twake)[0]", "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",
-            "let charged = 0"]
+            "let charged = 0", "let preset = 0"]
     for name in watched:
-        out.append(f"let charged = charged + (v({name})[k] gt 0.05*2*half)")
+        out += [f"if v({name})[k] gt 0.05*2*half",
+                "  let charged = charged + 1",
+                f'  echo "{name} not discharged when sleep fell"',
+                "end"]
+    for bit in range(4):
+        out.append(f"let preset = preset + (v(q{bit})[k] gt half)")
     out += ["let cell_errors = 0", "let checks = 0"]
-    out += cell_checks(checkerboard)
+    out += cell_checks(wake_state)
     out.append(sample_index(line.edges[2 + SLEEP_PERIODS]))
     out += ["let read_errors = 0"]
-    out += read_checks(range(4), [checkerboard(WAKE_ROW, WAKE_WORD)] * 4)
+    values = [(WAKE_DATA >> bit) & 1 for bit in range(4)]
+    out += read_checks(range(4), values)
+    moving = [bit for bit in range(4) if not values[bit]]
     out += [
         "if charged > 0",
         '  echo "switched nodes not discharged when sleep fell: $&charged"',
         "end",
+        "if preset <> 4",
+        '  echo "q not preset to ones when sleep fell: $&preset of 4"',
+        "end",
         f"if checks <> {ROWS * COLUMNS + 4}",
         f'  echo "only $&checks of {ROWS * COLUMNS + 4} checks ran"',
         "end",
-        f"if charged + abs(checks - {ROWS * COLUMNS + 4}) = 0",
+        f"if charged + abs(preset - 4) + abs(checks - {ROWS * COLUMNS + 4}) = 0",
         '  echo "lost_cells = $&cell_errors"',
         '  echo "first_read_errors = $&read_errors"',
         "  if read_errors + cell_errors = 0",
+        "    let slowest = 0",
     ]
-    for bit in range(4):
-        out.append(f"    meas tran rise{bit} trig v(sleep) val=$&half td=$&twake fall=1 "
-                   f"targ v(q{bit}) val=$&half td=$&twake rise=1")
+    for bit in moving:
+        out.append(f"    meas tran fall{bit} trig v(sleep) val=$&half td=$&twake fall=1 "
+                   f"targ v(q{bit}) val=$&half td=$&twake fall=1")
+        out.append(f"    let slowest = max(slowest, fall{bit})")
     out += [
-        "    let slowest = max(max(rise0, rise1), max(rise2, rise3))",
         "    let wake_ns = slowest*1e9",
         '    echo "wake_ns = $&wake_ns"',
         "  end",
@@ -362,34 +470,72 @@ def power():
 
 # sleep current
 
+SLEEP_ROW = 5
+SLEEP_WORD = 2
+SLEEP_ENTRY = 6          # periods from the start to the rise of sleep
+SLEEP_SETTLE = (8e-6, 10e-6)
+SLEEP_EARLY = (4e-6, 6e-6)
+
+
 def sleep():
-    text, _ = sources([])
-    out = [HEADER, "", "* pins held low", text, "* data in the cells"]
+    """An idle macro after one read goes to sleep with rst_n high and clk and ce idle; the currents
+    are averaged once the switched supplies have decayed, over two windows to show them settled."""
+    sequence = [Cycle(ce=0), Cycle(ce=1, we=0, address=SLEEP_ROW << 2 | SLEEP_WORD), Cycle(ce=0)]
+    text, line = sources(sequence)
+    entry = (SLEEP_ENTRY, 0)
+    out = [HEADER, "", "* pins", text]
+    out.append(f".param tsleep='{entry[0]}*per'")
+    out += ["* data in the cells"]
     out += initial_state(checkerboard)
-    out += ["", ".tran 10n 3u 0 20n", ".save i(vsup_vdd) i(vsup_vwl) i(vsup_vddl) v(xdut.vddp) v(xdut.vwlp)", "",
+    # after the read the step may grow to 200 ns, since nothing switches in sleep but the slow
+    # decay of the switched supplies
+    out += ["", "* step pacer"] + pacer(sequence, line, [(entry, (entry[0] + 1, 0))])
+    end = SLEEP_SETTLE[1]
+    out += ["", f".tran {{per/40}} {end:g} 0 200n",
+            ".save v(ref_half) i(vsup_vdd) i(vsup_vwl) i(vsup_vddl) v(xdut.vddp) v(xdut.vwlp) v(xdut.vddc) "
+            "v(q0) v(q1) v(q2) v(q3) v(ready)", "",
             ".control", "run",
-            "let supply = -(i(vsup_vdd) + i(vsup_vwl) + i(vsup_vddl))",
-            "meas tran average avg supply from=2u to=3u",
-            "meas tran vdd_average avg i(vsup_vdd) from=2u to=3u",
-            "meas tran vwl_average avg i(vsup_vwl) from=2u to=3u",
-            "meas tran vddl_average avg i(vsup_vddl) from=2u to=3u",
-            "let current_ua = average*1e6",
-            "let vdd_ua = -vdd_average*1e6",
-            "let vwl_ua = -vwl_average*1e6",
-            "let vddl_ua = -vddl_average*1e6",
-            'echo "current_ua = $&current_ua"',
-            'echo "vdd_ua = $&vdd_ua"',
-            'echo "vwl_ua = $&vwl_ua"',
-            'echo "vddl_ua = $&vddl_ua"',
-            "meas tran vddp_sleep_v find v(xdut.vddp) at=3u",
-            "meas tran vwlp_sleep_v find v(xdut.vwlp) at=3u",
-            ".endc"]
+            "let half = v(ref_half)[0]"]
+    for name, (start, stop) in (("early", SLEEP_EARLY), ("settled", SLEEP_SETTLE)):
+        out += [f"meas tran vdd_{name} avg i(vsup_vdd) from={start:g} to={stop:g}",
+                f"meas tran vwl_{name} avg i(vsup_vwl) from={start:g} to={stop:g}",
+                f"meas tran vddl_{name} avg i(vsup_vddl) from={start:g} to={stop:g}"]
+    out += [
+        "let vdd_ua = -vdd_settled*1e6",
+        "let vwl_ua = -vwl_settled*1e6",
+        "let vddl_ua = -vddl_settled*1e6",
+        "let current_ua = vdd_ua + vwl_ua + vddl_ua",
+        "let early_ua = -(vdd_early + vwl_early + vddl_early)*1e6",
+        "let n = length(time) - 1",
+        "let held = 0",
+    ]
+    value = checkerboard(SLEEP_ROW, SLEEP_WORD)
+    compare = "gt" if value else "lt"
+    for bit in range(4):
+        out.append(f"let held = held + (v(q{bit})[n] {compare} half)")
+    out += [
+        "if held = 4",
+        '  echo "current_ua = $&current_ua"',
+        "else",
+        '  echo "q lost its data in sleep ($&held of 4 bits held), no current"',
+        "end",
+        'echo "vdd_ua = $&vdd_ua"',
+        'echo "vwl_ua = $&vwl_ua"',
+        'echo "vddl_ua = $&vddl_ua"',
+        'echo "early_ua = $&early_ua"',
+        f"meas tran vddp_sleep_v find v(xdut.vddp) at={end:g}",
+        f"meas tran vwlp_sleep_v find v(xdut.vwlp) at={end:g}",
+        f"meas tran vddc_sleep_v find v(xdut.vddc) at={end:g}",
+        f"meas tran vddp_early_v find v(xdut.vddp) at={SLEEP_EARLY[0]:g}",
+        f"meas tran ready_sleep_v find v(ready) at={end:g}",
+        ".endc",
+    ]
     return "\n".join(out) + "\n"
 
 
 # the sequencer as a co-simulation of its RTL, for the long pattern
 
-SEQUENCER_INPUTS = ("clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood "
+SEQUENCER_INPUTS = ("clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood cgood "
                     "dout0 dout1 dout2 dout3").split()
 SEQUENCER_OUTPUTS = ("q0 q1 q2 q3 ready ra0 ra1 ra2 ra3 wlreq wr rsel0 rsel1 rsel2 rsel3 "
                      "wsel0 wsel1 wsel2 wsel3 dr0 dr1 dr2 dr3 wden rd").split()
@@ -403,7 +549,7 @@ def cosim(top):
     inputs = " ".join(f"d_{n}" for n in SEQUENCER_INPUTS)
     outputs = " ".join(f"d_{n}" for n in SEQUENCER_OUTPUTS)
     out = [HEADER, "", text.replace(" linebank_seq\n", " seq_cosim\n"), ""]
-    out += [".subckt seq_cosim " + " ".join(SEQUENCER_INPUTS + SEQUENCER_OUTPUTS) + " vddl vss",
+    out += [".subckt seq_cosim " + " ".join(SEQUENCER_INPUTS + SEQUENCER_OUTPUTS) + " vddc vddl vss",
             f"ain [{' '.join(SEQUENCER_INPUTS)}] [{inputs}] seq_in",
             f"aseq [{inputs}] [{outputs}] seq_rtl",
             f"aout [{outputs}] [{' '.join('o_' + n for n in SEQUENCER_OUTPUTS)}] seq_out"]
@@ -416,7 +562,8 @@ def cosim(top):
     return "\n".join(out) + "\n"
 
 
-INCLUDES = {"pattern": pattern, "read": read, "wake": wake, "power": power, "sleep": sleep}
+INCLUDES = {"pattern": pattern, "backtoback": backtoback, "read": read, "wake": wake, "power": power,
+            "sleep": sleep}
 
 
 def main(folder="benches", top="cells/linebank.spice"):

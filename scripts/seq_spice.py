@@ -49,7 +49,7 @@ def read_subckt_ports(path):
     return ports
 
 
-def load_module(path, top):
+def load_modules(path):
     try:
         data = json.loads(Path(path).read_text())
     except OSError as error:
@@ -60,6 +60,10 @@ def load_module(path, top):
     modules = data.get("modules") if isinstance(data, dict) else None
     if not isinstance(modules, dict) or not modules:
         raise NetlistError(f"netlist {path} has no modules")
+    return modules
+
+
+def load_module(modules, path, top):
     if top is None:
         tops = [name for name, module in modules.items()
                 if isinstance(module, dict) and "top" in module.get("attributes", {})]
@@ -138,9 +142,43 @@ def net_name(bit, names, supply, ground):
     return names.get(bit, f"n{bit}")
 
 
-def instances(module, subckts, names, inputs, supply, ground):
+def bit_connections(info, ports):
+    """Connections and directions of a module instance, its bus pins split into the bit names of its ports."""
+    connections, directions = {}, {}
+    for pin, bits in info["connections"].items():
+        if pin not in ports:
+            raise NetlistError(f"pin {pin} is not a port of {info.get('type')}")
+        names = bit_names(pin, ports[pin])
+        if not isinstance(bits, list) or len(bits) != len(names):
+            raise NetlistError(f"pin {pin} of a {info.get('type')} has a garbled connection {bits!r}")
+        for name, bit in zip(names, bits):
+            connections[name] = [bit]
+            directions[name] = ports[pin].get("direction")
+    return connections, directions
+
+
+def instance_name(index, cell, info, connections, directions, port_of, module=False):
+    """X and the port that the cell drives, or its instance name for a module, so that benches can
+    reach the output latches by name; X and a number for the rest."""
+    if module and not info.get("hide_name", 1):
+        return "X" + spice_name(cell)
+    driven = [port_of[bits[0]] for pin, bits in connections.items()
+              if directions.get(pin) == "output" and len(bits) == 1 and bits[0] in port_of]
+    if len(driven) == 1:
+        return "X" + driven[0]
+    return f"X{index}"
+
+
+def instances(module, subckts, names, inputs, supply, ground, domains, children=None, port_of=None):
+    children = children or {}
+    port_of = port_of or {}
     driven = set(inputs)
     for cell, info in module["cells"].items():
+        if info.get("type") in children:
+            for pin, port in children[info["type"]]["ports"].items():
+                if port.get("direction") == "output":
+                    driven.update(b for b in info["connections"].get(pin, []) if isinstance(b, int))
+            continue
         for pin, direction in info.get("port_directions", {}).items():
             if direction == "output":
                 driven.update(b for b in info["connections"].get(pin, []) if isinstance(b, int))
@@ -152,8 +190,11 @@ def instances(module, subckts, names, inputs, supply, ground):
         kind = info.get("type")
         if kind not in subckts:
             raise NetlistError(f"cell {cell} of type {kind} has no subcircuit in the kit's SPICE file")
-        connections = info["connections"]
-        directions = info.get("port_directions", {})
+        if kind in children:
+            connections, directions = bit_connections(info, children[kind]["ports"])
+        else:
+            connections = info["connections"]
+            directions = info.get("port_directions", {})
         pins = subckts[kind]
         extra = set(connections) - set(pins)
         if extra:
@@ -162,7 +203,7 @@ def instances(module, subckts, names, inputs, supply, ground):
         nets = []
         for pin in pins:
             if pin.upper() in SUPPLY_PINS:
-                nets.append(supply)
+                nets.append(domains.get(kind, supply))
                 continue
             if pin.upper() in GROUND_PINS:
                 nets.append(ground)
@@ -176,12 +217,13 @@ def instances(module, subckts, names, inputs, supply, ground):
             if directions.get(pin) == "input" and isinstance(bit, int) and bit not in driven:
                 raise NetlistError(f"cell {cell} ({kind}) pin {pin} sits on an undriven net")
             nets.append(net_name(bit, names, supply, ground))
-        lines.append(f"X{index} " + " ".join(nets) + f" {kind}")
+        name = instance_name(index, cell, info, connections, directions, port_of, kind in children)
+        lines.append(f"{name} " + " ".join(nets) + f" {kind}")
     return lines
 
 
-def subckt_ports(port_of, order, supply, ground):
-    found = list(port_of.values())
+def subckt_ports(port_of, order, supply, ground, extra=()):
+    found = list(port_of.values()) + list(extra)
     if order is None:
         return found + [supply, ground]
     wanted = [name for name in order if name not in (supply, ground)]
@@ -192,16 +234,48 @@ def subckt_ports(port_of, order, supply, ground):
     return list(order)
 
 
-def generate(netlist, cells=None, top=None, order=None, supply="vddl", ground="vss"):
+def submodules(modules, module):
+    """Modules of the netlist that the given one instantiates, in the order met; the kit's cells are blackboxes."""
+    found = []
+    for info in module["cells"].values():
+        kind = info.get("type") if isinstance(info, dict) else None
+        child = modules.get(kind)
+        if isinstance(child, dict) and "blackbox" not in child.get("attributes", {}) and kind not in found:
+            found.append(kind)
+    return found
+
+
+def generate(netlist, cells=None, top=None, order=None, supply="vddl", ground="vss", domains=None):
+    """The top module as a subcircuit, after one for each module that it instantiates. An instance
+    of a module named in domains takes its supply from that net, which must be a port of the top."""
+    domains = dict(domains or {})
     subckts = read_subckt_ports(cells if cells else kit_spice_path())
-    top, module = load_module(netlist, top)
-    names, port_of, inputs = build_nets(module, supply, ground)
-    ports = subckt_ports(port_of, order, supply, ground)
-    body = instances(module, subckts, names, inputs, supply, ground)
+    modules = load_modules(netlist)
+    top, module = load_module(modules, netlist, top)
 
     lines = [f"* generated by {SCRIPT} from the synthesised netlist; edit the RTL, not this file"]
+    children = {}
+    for name in submodules(modules, module):
+        _, child = load_module(modules, netlist, name)
+        if submodules(modules, child):
+            raise NetlistError(f"module {name} holds further modules, which are not written")
+        names, port_of, inputs = build_nets(child, "vdd", "vss")
+        ports = list(port_of.values()) + ["vdd", "vss"]
+        lines.append(f".subckt {name} " + " ".join(ports))
+        lines += instances(child, subckts, names, inputs, "vdd", "vss", {})
+        lines.append(".ends")
+        lines.append("")
+        subckts[name] = ports
+        children[name] = child
+
+    unused = sorted(set(domains) - set(submodules(modules, module)))
+    if unused:
+        raise NetlistError(f"no instance of {unused} in module {top}")
+    names, port_of, inputs = build_nets(module, supply, ground)
+    extra = [net for net in domains.values() if net not in (supply, ground)]
+    ports = subckt_ports(port_of, order, supply, ground, extra)
     lines.append(f".subckt {top} " + " ".join(ports))
-    lines += body
+    lines += instances(module, subckts, names, inputs, supply, ground, domains, children, port_of)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -215,11 +289,19 @@ def main(argv=None):
     parser.add_argument("--ports", help="subcircuit port order, space separated, supplies included")
     parser.add_argument("--supply", default="vddl")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--domain", action="append", default=[], metavar="MODULE=NET",
+                        help="supply net of every instance of a module, a port of the top")
     args = parser.parse_args(argv)
 
     order = args.ports.split() if args.ports else None
     try:
-        text = generate(args.netlist, args.cells, args.top, order, args.supply, args.ground)
+        domains = {}
+        for entry in args.domain:
+            module, _, net = entry.partition("=")
+            if not module or not net:
+                raise NetlistError(f"--domain wants MODULE=NET, not '{entry}'")
+            domains[module] = net
+        text = generate(args.netlist, args.cells, args.top, order, args.supply, args.ground, domains)
     except NetlistError as error:
         print(f"{SCRIPT}: error: {error}", file=sys.stderr)
         return 1

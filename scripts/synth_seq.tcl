@@ -15,8 +15,12 @@ foreach cell $excluded {
 logger -nowarn "found logic loop"
 
 read_liberty -lib $liberty
-read_slang rtl/linebank_seq.sv
+# the core keeps its own module, so that its cells can sit on the switched supply
+read_slang --keep-hierarchy rtl/linebank_seq.sv
+yosys rename {linebank_seq_core$linebank_seq.core} linebank_seq_core
+yosys chtype -map {linebank_seq_core$linebank_seq.core} linebank_seq_core
 hierarchy -check -top linebank_seq
+setattr -mod -set keep_hierarchy 1 linebank_seq_core
 synth -flatten -top linebank_seq
 
 dfflibmap -liberty $liberty {*}$dont_use

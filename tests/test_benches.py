@@ -112,8 +112,15 @@ def stand_in(cells, q_points, missing_column=None):
         if column != missing_column:
             lines.append(f"xcolumn{column} high standin_column{column}")
     lines.append(".ends")
+    # nodes that the benches preset: the core's supply and the output latches' storage
+    lines.append(".subckt standin_latch")
+    lines += ["rqint qint 0 1meg", "rqint_b qint_b 0 1meg", ".ends"]
+    lines.append(".subckt standin_seq")
+    lines += [f"xq{bit} standin_latch" for bit in range(4)] + [".ends"]
     lines.append(f".subckt linebank {PORTS}")
     lines.append("xarray vdd standin_array")
+    lines.append("xseq standin_seq")
+    lines.append("rvddc vddc vss 1meg")
     for bit in range(4):
         body = " ".join(f"{t} {v}" for t, v in q_points[bit])
         lines.append(f"vq{bit} q{bit} vss pwl({body})")
@@ -185,17 +192,16 @@ def test_pattern_gives_no_count_when_a_column_is_missing(include, tmp_path):
 
 
 def read_q_points(delays, wrong_bit=None):
-    """q of each bit: the inverse after the neighbour's read, then the target's value after its delay (ns)."""
-    line = Timeline(benches.read_cycles(), 3)
-    neighbour = line.edges[0][0] * PER + 0.25 * PER
-    target = line.edges[1][0] * PER + 0.1e-9 / 2
+    """q of each bit: the preset inverse, then the target's value after its delay (ns)."""
+    line = Timeline(benches.read_cycles(), 1)
+    target = line.edges[0][0] * PER + 0.1e-9 / 2
     points = []
     for bit in range(4):
         value = (benches.TARGET_DATA >> bit) & 1
         final = 1 - value if bit == wrong_bit else value
         at = target + delays[bit] * 1e-9
-        points.append([("0", "0"), (f"{neighbour:.5e}", "0"), (f"{neighbour + 1e-10:.5e}", f"{{{1 - value}*vcell}}"),
-                       (f"{at - 5e-11:.5e}", f"{{{1 - value}*vcell}}"), (f"{at + 5e-11:.5e}", f"{{{final}*vcell}}")])
+        points.append([("0", f"{{{1 - value}*vcell}}"), (f"{at - 5e-11:.5e}", f"{{{1 - value}*vcell}}"),
+                       (f"{at + 5e-11:.5e}", f"{{{final}*vcell}}")])
     return points
 
 
@@ -226,4 +232,32 @@ def test_read_target_holds_both_values_against_adverse_columns():
             if row != benches.TARGET_ROW:
                 assert benches.read_state(row, column) == 1 - target
     assert values == {0, 1}
-    assert benches.read_cycles()[1].checks == [benches.read_state(benches.TARGET_ROW, 4 * b + 3) for b in range(4)]
+    assert benches.read_cycles()[0].checks == [benches.read_state(benches.TARGET_ROW, 4 * b + 3) for b in range(4)]
+
+
+def test_read_presets_q_to_the_inverse_of_the_target():
+    lines = [x for x in benches.read().splitlines() if "xseq.xq" in x]
+    assert len(lines) == 4
+    for bit, line in enumerate(lines):
+        value = (benches.TARGET_DATA >> bit) & 1
+        assert f"v(xdut.xseq.xq{bit}.qint)={'0' if value else '{vcell}'} " in line
+
+
+def test_backtoback_expectations_follow_a_memory_model():
+    cycles = benches.backtoback_cycles()
+    memory, reads = memory_model(cycles)
+    assert [c.checks for c in cycles if c.checks] == reads
+    for (row, column), value in memory.items():
+        assert benches.backtoback_final(row, column) == value
+
+
+def test_backtoback_has_an_access_at_every_edge_and_reads_after_writes():
+    cycles = benches.backtoback_cycles()
+    accesses = [c for c in cycles if c.ce]
+    assert cycles[:len(accesses)] == accesses and len(accesses) >= 8
+    pairs = list(zip(accesses, accesses[1:]))
+    assert any(a.we and not b.we and a.address == b.address for a, b in pairs)
+    assert any(a.we and not b.we and a.address >> 2 == b.address >> 2 and a.address != b.address for a, b in pairs)
+    assert any(not a.we and not b.we for a, b in pairs) and any(a.we and b.we for a, b in pairs)
+    moved = [bit for c in accesses if c.checks for bit in c.checks]
+    assert 0 in moved and 1 in moved

@@ -6,7 +6,7 @@ module linebank_seq_reset_case #(parameter int PATTERN = 0) (
     output int checks
 );
 
-    logic       clk, ce, we, sleep, rst_n, pgood;
+    logic       clk, ce, we, sleep, rst_n, pgood, cgood;
     logic       done_level, dwl_level;
     wire        done_timer, dwl_timer;
     wire        done = PATTERN >= 2 ? done_timer : done_level;
@@ -47,11 +47,11 @@ module linebank_seq_reset_case #(parameter int PATTERN = 0) (
         checks = 0;
         rst_n = 1'b1;
         case (PATTERN)
-            0: {clk, ce, we, sleep, done_level, dwl_level, pgood, a, d, dout} = '0;
-            1: {clk, ce, we, sleep, done_level, dwl_level, pgood, a, d, dout} = '1;
+            0: {clk, ce, we, sleep, done_level, dwl_level, pgood, cgood, a, d, dout} = '0;
+            1: {clk, ce, we, sleep, done_level, dwl_level, pgood, cgood, a, d, dout} = '1;
             default: begin
                 {clk, sleep, done_level, dwl_level} = 4'b0000;
-                {ce, we, pgood} = 3'b111;
+                {ce, we, pgood, cgood} = 4'b1111;
                 a = 6'b101101;
                 d = 4'b0110;
                 dout = 4'b1010;

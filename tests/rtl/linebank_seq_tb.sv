@@ -8,7 +8,7 @@ module linebank_seq_tb;
     localparam real STOPPED = 2000.0;
     localparam int WORDS = 64;
 
-    logic       clk, ce, we, sleep, rst_n, pgood;
+    logic       clk, ce, we, sleep, rst_n, pgood, cgood;
     logic [5:0] a;
     logic [3:0] d, dout;
     wire        done, dwl;
@@ -227,6 +227,13 @@ module linebank_seq_tb;
         check({q, ra, wr, dr, rsel, wsel, rd, wden, wlreq, ready} === '0, "reset left an output set");
     end
 
+    // the core's registers are cleared while it is switched off
+    always @(posedge sleep) begin
+        {expect_ra, expect_dr, expect_wr} = '0;
+        #0.1;
+        check({ra, wr, dr, rsel, wsel, rd, wden, wlreq} === '0, "sleep left a core output set");
+    end
+
     // pin drive: new values at every edge, an operation only where the sequencer is idle
     bit quiet = 1'b0;
 
@@ -276,10 +283,12 @@ module linebank_seq_tb;
     endtask
 
     logic [5:0] words [16];
+    logic [3:0] q_before_sleep;
 
     initial begin
         {clk, ce, we, sleep, a, d} = '0;
         pgood = 1'b1;
+        cgood = 1'b1;
         rst_n = 1'b1;
 
         // reset, with ce high
@@ -308,13 +317,18 @@ module linebank_seq_tb;
         repeat (3) cycle(1'b0, 1'b0, 6'd0, 4'd0);
         quiet = 1'b0;
         check(!busy, "busy at sleep entry");
+        q_before_sleep = q;
         sleep = 1'b1;
         ignored_cycles(3, "in sleep with pgood high");
         pgood = 1'b0;
+        cgood = 1'b0;
         #0.1 check(ready === 1'b0, "ready high in sleep");
         ignored_cycles(6, "in sleep");
+        check(q === q_before_sleep, "q not held in sleep");
         sleep = 1'b0;
-        ignored_cycles(3, "while pgood is low");
+        ignored_cycles(1, "while the core's supply is off");
+        cgood = 1'b1;
+        ignored_cycles(2, "while pgood is low");
         check(ready === 1'b0, "ready high before pgood");
         pgood = 1'b1;
         #0.1 check(ready === 1'b1, "ready low after wake");

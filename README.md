@@ -6,7 +6,7 @@ linebank is a 256-bit static RAM macro on IHP SG13G2 for the line buffer of a du
  clk ce we a[5:0] d[3:0] sleep rst_n                 ready  q[3:0]
    |                                                  ^      ^
  +-v--------------------------------------------------+------+---+  vddl
- | linebank_seq: pin registers, access control, output latches   |
+ | linebank_seq: core (switched, vddc) and output latches         |
  +--+-----------+---------------------+------------------^-------+
     | ra, wlreq | rsel wsel wden rd dr                    | done dwl pgood
  +--v-------+   |                                   +----+-----+
@@ -17,8 +17,12 @@ linebank is a 256-bit static RAM macro on IHP SG13G2 for the line buffer of a du
  |wldriver|=| array: 16 columns of 16 bitcells,     |->| colmux x4   |-> sense x4 -> dout
  |  x16   | | precharge and vgswitch in each column |<-| (read/write)|<- wdriver x4
  +--------+ +---------------------------------------+  +-------------+
-   wwlbdriver x4 on vwl, vgctl x4, powergate (headers, clamps, ready)
+   wwlbdriver x4 on vwl, vgctl x4, powergate (headers, clamps, ready), seqgate (core header)
 ```
+
+The sequencer's flops and access logic sit in a core on their own supply, vddc, behind a header in `seqgate` that turns off in sleep. The output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up, and its outputs into blocks that stay powered are forced low meanwhile.
+
+One column of 16 cells with its RBL precharge, WBL pull-up and VG switch is drawn by `scripts/draw_column.py` from the kit's device PCells, and every macro bench simulates its extracted netlist (capacitance only). The bit cell alone is written as well, and the SNM and write benches simulate its extraction.
 
 ## Results
 
@@ -58,9 +62,17 @@ On a fresh machine with the tools below, from the project root:
     make all && signoff sim signoff/linebank.toml pattern --corner tt --at mode=0
     make test
 
-The first builds the sequencer netlist and the co-simulation image and simulates the pattern at the typical corner in fast mode. The second installs pytest into a virtual environment under `build/` and runs the project's tests. `.ci/run` does both and then `signoff run` on every configuration in `signoff/`.
+The first builds the sequencer netlist, the co-simulation image and the column's layout, and simulates the pattern at the typical corner in fast mode. The second installs pytest into a virtual environment under `build/` and runs the project's tests. `.ci/run` does both, measures LU.b and the wide-metal spacing rules on the drawn column with the project's own script (`make rules`, described in `doc/rule_check.rst`), and then runs `signoff run` on every configuration in `signoff/`: `signoff/linebank.toml` for the macro and `signoff/column.toml` for the drawn column (DRC, LVS, extraction and the row `rbl_discharge`).
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, Python 3 with its `venv` module, and the kit under `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, KLayout with its Python module, Python 3 with its `venv` module, and the kit under `$PDK_ROOT/ihp-sg13g2`.
+
+## Layout
+
+![The drawn column, row 0 on the left](doc/column.png)
+
+The column is 5.35 um wide and 65.09 um tall, 348 um² inside its drawn outline, or 21.8 um² a bit with its precharge and VG switch. The bit cell alone is 5.35 um by 3.165 um, 16.9 um². Cells alternate in mirror so that neighbouring rows share the vss rail, its contact and the substrate tie, and each cell has its own WBL and RBL contacts, so all 16 load their bit lines alike. WBL, RBL, VG, WWLB and the vdd and vss straps run along the column on Metal2, with the vss strap between RBL and VG. WWL, RWL and vdd run across on Metal3, and vss on Metal1, so that columns abut side by side. N-well ties sit below row 0, between rows 7 and 8 and above row 15. `signoff run signoff/column.toml` reports 368.4 um² for the column, because the VG pull-up's well reaches 0.31 um past the outline.
+
+For comparison, the kit's own SRAM macro RM_IHPSG13_1P_256x8 (2,048 bits) has a Liberty area of 17,547 um², 8.57 um² a bit with its periphery. A bit of the drawn column takes two and a half times that, before the rest of the periphery is counted, because the 9T cell is drawn under the logic rules.
 
 ## Pins
 
@@ -89,7 +101,11 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts and the generated checks, and the sequencer's Icarus testbenches |
-| `doc/` | the design review table and the notes on design failures |
+| `scripts/draw_column.py`, `scripts/plot_column.py` | the column's layout (`make layout`, into `build/gds/`) and its picture `doc/column.png` (`make plot`) |
+| `scripts/rule_check.py` | LU.b and the wide-metal spacing rules, measured on a GDS (`make rules`) |
+| `scripts/crossings.py` | every block bench at the crossings of the specification's ranges (`make crossings`), written to `doc/crossings.rst` |
+| `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
+| `doc/` | the design review table, the notes on design failures, the crossing runs and the rule script |
 
 ## CPU time
 
