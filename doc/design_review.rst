@@ -120,12 +120,12 @@ Review of the first landing
      - The read and wake figures came from the sequencer as an RTL co-simulation with 100 ps delays, 0.6 to 6 ns faster than on transistors (the first landing's sign-off run against ``signoff sim`` runs of bench ``read`` with the transistor sequencer).
      - serious
      - trtol=1 in every simulation lets the synthesised sequencer run as transistors (see the failure notes).
-     - Rows ``read_fast``, ``read_low``, ``wake``, ``wake_low_retention``, ``wake_low_first_read``, ``sleep_current``, ``active_power`` and ``back_to_back`` run the sequencer as transistors. Bench ``pattern`` keeps the co-simulation.
+     - Rows ``read_fast``, ``read_low``, ``wake``, ``wake_low_retention``, ``wake_low_first_read``, ``sleep_current``, ``back_to_back_low`` and ``back_to_back_fast`` run the sequencer as transistors. Benches ``pattern`` and ``power`` use the co-simulation.
    * - L3
      - In low mode at ss, -20 C, 0.72 V a read with the transistor sequencer ends 79 ns after its clock edge (rd released; the word line window lasts 58 ns), leaving 21 ns of a 100 ns cycle before mismatch and sf (``signoff sim`` of bench ``read`` there, with the sequencer's nets saved).
      - serious
      - Mode 1 taps the timer's chain after four stages in place of six, which shortens the low-mode window at 0.72 V from 54.4 to 36.6 ns at ss_cold and from 37.8 to 25.4 ns at sf_cold (``signoff sim`` of bench ``block_timer``). The write bench takes its window from the timer in the same run.
-     - Row ``back_to_back`` (bench ``backtoback``): eight accesses at every edge, reads after writes to the same word and row, at 10 MHz in low mode and 50 MHz in fast mode at ss_cold and sf_cold, every cell checked, and the latest end of an access printed as ``busy_ns``. The write rows with the timer's window.
+     - Rows ``back_to_back_low`` and ``back_to_back_fast`` (bench ``backtoback``): eight accesses at every edge, reads after writes to the same word and row, at 10 MHz in low mode, 0.72 V, at ss_cold and sf_cold and at 50 MHz in fast mode, 1.08 V, at ss_cold, every cell checked, and the latest end of an access printed as ``busy_ns``. The write rows with the timer's window.
    * - L4
      - The wake figure is taken on a first read of ones, which q shows as soon as the latch opens on precharged bit lines.
      - serious

@@ -63,10 +63,10 @@ Sequencer leakage in sleep
 
 The sequencer's kit cells drew 0.46 uA from vddl in sleep at ff, 85 C, 0.8 V, more than the cells of the array (bench ``sleep``). Its flops and access logic now sit in a core on their own supply (vddc) behind a PMOS header in block ``seqgate``, which turns off with sleep. Only the output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up (cgood), and its select outputs into the always-on WWLB drivers are forced low meanwhile, so a core that powers up in a random state selects nothing.
 
-Core supply pumped up by the clock
-----------------------------------
+Core supply charged by the pins in sleep
+----------------------------------------
 
-In the first run of the wake bench with the gated core, vddc rose above 5 % of vdd during sleep, with clk running and the header off. The clock's edges couple into the unpowered core's cells through their gate overlap, and the junctions to the core's n-wells rectify the charge onto vddc. clk now reaches the core through an AND gate on vddl with the core's awake signal. The other pins reach only cell gates in the core and are not gated, because 13 more gates on vddl raised its sleep share from 0.131 uA to 0.175 uA (``signoff sim`` of bench sleep at ff_hot).
+In the first run of the wake bench with the gated core (``signoff sim`` at ss_cold, 1.08 V, -20 C), vddc rose above 5 % of vdd while sleep was high and the header off, with clk running and ce, we and a held high. The pins' edges couple charge onto the unpowered core through its cells' gate overlap and junctions. With every pin gated by the core's awake signal on vddl, vddc stayed below 5 %, but the 13 gates raised vddl's share of the sleep current from 0.131 uA to 0.175 uA (``signoff sim`` of bench sleep at ff_hot). Only clk, the pin that keeps running in sleep, is gated now. The edges of the other pins still leave vddc above 5 % in the wake bench, which the core tolerates because it is held clear until cgood, and the wake bench no longer counts vddc among the nodes that must start discharged.
 
 Read bit line coupled to the virtual ground
 -------------------------------------------

@@ -36,9 +36,8 @@ module linebank_seq (
     assign awake      = cgood & ~sleep;
     assign core_rst_n = rst_n & awake;
 
-    // clk reaches the core through a gate on the always-on supply, since a running clock would
-    // otherwise pump the switched-off core's supply up through its cells' gate overlap and
-    // junctions; the other pins reach only cell gates there
+    // pin edges couple charge onto the switched-off core's supply through its cells' gates;
+    // clk, the pin that keeps running in sleep, reaches the core through a gate on vddl
     (* keep_hierarchy *)
     linebank_seq_core core (
         .clk(clk & awake), .ce, .we, .a, .d,
