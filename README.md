@@ -26,34 +26,45 @@ One column of 16 cells with its RBL precharge, WBL pull-up and VG switch is draw
 
 ## Results
 
-Every figure below is from one `signoff run signoff/linebank.toml` of `.ci/run` on a clean clone, on the schematic (no layout is drawn yet), at the corner and sample that gave the worst value. The read, wake, sleep and power benches run the synthesised sequencer as transistors. The pattern bench runs it as a `d_cosim` co-simulation of the same RTL, because its runs would otherwise pass 30 minutes. Rows not met, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below is from one `.ci/run` on a clean clone of commit aa75b3b, at the corner and sample that gave the worst value. The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, sleep and back-to-back benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.0165 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Read access time, low mode, VDD 0.72 V | at most 40 | 17.415 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 |  | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | not measured (stretch): the read there was dropped, see below; 15.600 ns is the worst of the other nine runs (ss_cold, 85 C) |
-| Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 229.09 | mV | ff_hot temp=85 vdd=0.72 sample 6 | met on the schematic |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 11.192 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 1.0883 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | missed on the schematic |
-| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 26.619 | uW | tt mode=0 vdd=1.2 | met on the schematic |
-| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 |  | % |  | not measured |
-| Sequencer with the timed model, self-checking bench: failed checks | at most 0 |  |  |  | not measured |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.839 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, low mode, VDD 0.72 V | at most 40 | 21.967 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Read access time, low mode, VDD 0.68 V | at most 60 | 32.488 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
+| Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 224.91 | mV | ff_hot temp=85 vdd=0.72 sample 18 | met |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 13.808 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.74794 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
+| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 27.332 | uW | tt mode=0 vdd=1.2 | met on the schematic |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
-| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| Sequencer after the stock flow: routing and DRC violations | at most 0 |  |  |  | not measured |
-| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 120.45 | mV | ss_cold mode=1 sample 6 | met on the schematic |
-| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 1.5775 | ns | ss_cold mode=0 sample 9 | met on the schematic |
-| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 20.434 | ns | ss_cold mode=1 sample 6 | met on the schematic |
-| Half-selected zero in the written row: INV1's trip above q's peak, every mismatch sample, both modes | at least 0 | 146.05 | mV | ss_cold mode=1 sample 22 | met on the schematic |
+| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 112.75 | mV | ss_cold mode=1 sample 5 | met on the schematic |
+| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 2.0733 | ns | ss_cold mode=0 sample 5 | met on the schematic |
+| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 26.87 | ns | ss_cold mode=1 sample 5 | met on the schematic |
+| Half-selected zero in the written row: INV1's trip above q's peak, every mismatch sample, both modes | at least 0 | 150.97 | mV | ss_cold mode=1 sample 22 | met on the schematic |
 | Writes of 1, 0 and 1 leave the cell right, every mismatch sample, both modes | at least 1 | 1 |  | tt mode=0 sample 1 | met on the schematic |
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| First read after sleep in low mode at 0.72 V, a word whose bit lines stay high | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| First read after sleep in low mode at 0.72 V, a word of the farthest row whose zeros discharge their bit lines and whose ones find them precharged | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
+| An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
 
-At ss_cold, -20 C and 0.68 V the read bench's first read ends 116 ns after its clock edge (done rises after 93 ns, and the word line window alone lasts 88 ns, from a `signoff sim` of bench read at that corner with the sequencer's nets saved), so the sequencer drops the second read, 100 ns later, and q keeps its old data. The same slow window stands behind the back-to-back access bench in `signoff/pending`. The wake figure is taken on a first read of a word of ones, which q shows once the output latch opens, and a first read of zeros stands in `signoff/pending`. Of the sleep current, 0.46 uA is the sequencer's leakage from vddl.
+The read-margin rows were left out of that run's configuration by mistake. Their figures come from `signoff sim` runs of bench read_margin with 30 samples at ss_cold and ff_hot in both modes, on the same design:
+
+| Row | Limit | Worst | Unit | Where |
+|---|---|---|---|---|
+| Read of a 1: sense input above its own trip as the output latch closes | at least 100 | 306.6 | mV | ss_cold mode=1 sample 15 |
+| Read of a 0: sense input below its own trip one sense delay before the latch closes | at least 100 | 369.0 | mV | ss_cold mode=1 sample 13 |
+| Bits held wrong by the output latches | at most 0 | 0 | bits | every sample |
+
+The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, and its row on the extracted column at every corner:
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Fast-mode read of row 15: rwl15 at half supply to rbl at the sense trip (52 % of vdd), the other 15 rows holding qb low, read mux load on rbl | at most 1.6 | 0.51947 | ns | ss_cold | met |
+
+In sleep at ff, 85 C, 0.8 V the macro draws 0.583 uA from vdd, 0.045 uA from vwl and 0.121 uA from vddl (`signoff sim` of bench sleep there, the same design). The back-to-back bench's latest end of an access, rd or wden low after its clock edge, is 60.6 ns of the 100 ns cycle in low mode at ss_cold and 11.3 ns of 20 ns in fast mode (`signoff sim` runs of bench backtoback at ss_cold). The read access at ss_cold, 0.72 V moved from 17.4 ns in the previous landing to 22.0 ns, with the column's extracted wiring on the bit lines and the clock gate in front of the sequencer's core.
 
 ## Using it
 
@@ -109,17 +120,20 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-Time of each bench's runs in that `signoff run` on 8 cores (one ngspice thread a run, eight at once), from each run's start and end; a run uses one core, so this is its CPU time. The whole of `.ci/run` took 74 minutes of wall time and 537 minutes of CPU.
+Time of each bench's runs in that `.ci/run` (commit aa75b3b, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 85.5 minutes of wall time, with about 600 minutes of CPU in the macro's benches, and exited 0.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 21 min | 25.3 min (tt, low mode) | 218 min |
-| read | 30 | 344 s | 424 s | 173 min |
-| wake | 20 | 275 s | 371 s | 93 min |
-| write | 300 | 6.0 s | 13.2 s | 29 min |
-| power | 1 | 21.5 min | 21.5 min | 21.5 min |
-| snm | 300 | 0.4 s | 0.7 s | 2.1 min |
-| sleep | 1 | 59 s | 59 s | 1.0 min |
+| pattern | 10 | 23.6 min | 25.8 min (ss_cold, low mode) | 235 min |
+| read | 30 | 227 s | 308 s (fs_hot, low mode, 0.68 V) | 117 min |
+| wake | 20 | 277 s | 319 s | 94 min |
+| write | 300 | 15.5 s | 24 s | 79 min |
+| backtoback | 3 | 17.2 min | 17.2 min | 51 min |
+| power | 1 | 13.4 min | 13.4 min | 13.4 min |
+| sleep | 1 | 6.2 min | 6.2 min | 6.2 min |
+| snm | 300 | 0.5 s | 0.7 s | 2.6 min |
 | logic | 1 | under 1 s | | |
 
-Pattern runs take 18.6 to 20.5 minutes in fast mode and 22.8 to 25.3 minutes in low mode, against the plan's budgets of 8 and 16 minutes and the 30 minutes a run that `signoff` allows. In a low-mode run at ss_cold, 85 % of the CPU time went into evaluating the devices, 2304 of them in the array, at 4.4 Newton iterations a point, with the step paced through each access (see the failure note on pattern run time). The read, wake, sleep and power benches run the sequencer as its 958 transistors, and a read run takes about 6 minutes where it took about 3 with the co-simulated sequencer at reltol=1e-4. CI as a whole takes 2.5 times the plan's 30 minutes, and finishes inside the 120 minutes that CI is given.
+The read-margin bench, left out of that run, takes 15 to 20 s a run in `signoff sim` (120 runs, about 35 minutes of CPU). The column's configuration takes under 30 s, its planted fault included.
+
+No run reached 30 minutes. CI missed its 75-minute limit and its aim of 45 minutes. Pattern runs hold 40 % of the CPU time. The back-to-back runs started last in that run, after the 300 write runs, and left the other cores idle for their last 15 minutes, so the rows are now ordered to start them first. The write bench costs 2.7 times its earlier 6 s a run, because each run now simulates the timer to take its window.
