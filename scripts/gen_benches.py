@@ -358,16 +358,14 @@ def wake():
     out.append(f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold - tfirst'")
     out += ["* data in the cells"]
     out += initial_state(wake_state)
-    out += ["", "* output latches holding ones"]
-    for bit in range(4):
-        out.append(f".ic v(xdut.xseq.xq{bit}.qint)={{vcell}} v(xdut.xseq.xq{bit}.qint_b)=0 v(q{bit})={{vcell}}")
+    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1])
     out += ["", "* switched nodes at their discharged sleep level"]
-    switched = ["xdut.vddp", "xdut.vwlp", "xdut.vddc"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
+    switched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)] + [f"xdut.xarray.vg{c}" for c in range(COLUMNS)]
     for name in switched:
         out.append(f".ic v({name})=0")
-    # vddc starts at 0 too but is not watched, since the pins' edges couple tens of mV onto the
-    # unpowered core
+    # vddc is not watched, since the pins' edges in sleep lift the unpowered core's supply above
+    # 5 % of vdd
     watched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)]
     out += ["", tran(line.end), save("v(sleep) v(q0) v(q1) v(q2) v(q3) v(ref_twake)",
