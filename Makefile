@@ -56,6 +56,11 @@ build/linebank_seq.spice: build/linebank_seq.json scripts/seq_spice.py
 logic:
 	sh scripts/logic_bench.sh
 
+# flow/ is also a folder, so the target must be phony to run at all
+.PHONY: flow
+flow:
+	sh scripts/flow_bench.sh
+
 # the tests' own Python, so that a fresh machine needs no pytest of its own
 VENV = build/venv
 
@@ -68,3 +73,39 @@ test: $(VENV)/bin/pytest
 
 clean:
 	rm -rf build
+
+# the datasheet's results, doc/datasheet_results.rst, from a sign-off run named by DATASHEET_RUN
+# (for example DATASHEET_RUN="CI run of commit abc1234"), with the curves of datasheet-runs where
+# those runs have finished
+DATASHEET_VALUES ?= build/signoff/linebank/spec/values.csv build/signoff/column/spec/values.csv
+DATASHEET_CURVES = build/datasheet
+DATASHEET_JOBS ?= 1
+SIGNOFF ?= signoff
+
+.PHONY: datasheet datasheet-runs
+
+$(VENV)/matplotlib.stamp:
+	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q matplotlib
+	touch $@
+
+datasheet: $(VENV)/matplotlib.stamp
+	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the run in DATASHEET_RUN" >&2; exit 2; }
+	$(VENV)/bin/python scripts/datasheet.py $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)" \
+		$(if $(wildcard $(DATASHEET_CURVES)/label),--curves $(DATASHEET_CURVES))
+
+# simulations behind the datasheet's curves, at tt, outside CI; the label is written last, so
+# that an unfinished set is not plotted
+datasheet-runs: all
+	mkdir -p $(DATASHEET_CURVES)
+	rm -f $(DATASHEET_CURVES)/label
+	$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_fast \
+		--corner tt --at mode=0 --at vdd=1.08,1.14,1.2,1.26,1.32 --at vdd_low=0.8 --at temp=25
+	$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_low \
+		--corner tt --at mode=1 --at vdd=1.2 --at vdd_low=0.68,0.72,0.76,0.8,0.84,0.88 --at temp=25
+	$(SIGNOFF) sim signoff/linebank.toml sleep -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/sleep \
+		--corner tt,ff_hot --at mode=1 --at vdd_low=0.8 --at temp=-20,0,25,55,85
+	$(SIGNOFF) sim signoff/linebank.toml snm -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/snm \
+		--corner tt --at vdd=0.72 --at temp=25
+	echo "\`\`make datasheet-runs\`\` of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')" \
+		> $(DATASHEET_CURVES)/label

@@ -82,3 +82,10 @@ Solver tolerance on the transistor sequencer
 --------------------------------------------
 
 In single ``signoff sim`` runs of bench read at ss, -20 C, 0.72 V with the transistor sequencer, reltol=1e-3 moved the access from 17.415 ns to 17.61 ns (1.1 %) at 0.79 of the CPU, and reltol=5e-4 moved it to 17.458 ns (0.25 %) at 0.96 of the CPU. Neither was adopted: the first moves a figure by more than 1 %, and the second saves little. The read bench was made cheaper instead, by starting with q preset to the inverse of the word read and with the core's supply at 0, which holds the core clear while it comes up, in place of a reset pulse and a first read. A run at ss, -20 C, 0.72 V, now with the drawn column extracted, took 262 s of CPU where the earlier bench on the schematic took 517 s.
+
+Presets lost without an operating point
+---------------------------------------
+
+The operating point took about 100 s of a 240 s read run (575 Newton iterations under dynamic gmin stepping, tt, 1.08 V), so the read, back-to-back and wake benches now start with ``uic``. In the first such run of bench read at ss_cold, 1.08 V, 85 C, q2 and q3 lost their preset ones before the read and the access of the zeros was not measured. The kit's OSDI transistors take no initial charge from ``.ic``, so the latches' inner nodes started at 0, and the unpowered core's rd output started high, which opened the output latches as cgood rose. The benches now hold the latches' inner nodes, the core's supply, cgood and the core's outputs through switches for the first nanosecond, the wake bench also holds the always-on sleep controls and the switched nodes, and the read bench checks q's preset before the edge and every cell at the end. The same runs then gave 3.836 ns at -20 C and 3.773 ns at 85 C, against 3.839 ns from the operating point at -20 C.
+
+The pattern bench, started with ``uic`` as well, stopped with a time step too small 5.64 us into the low-mode run at ss_cold (``signoff sim``), so it keeps its operating point. Its step count is set by breakpoints rather than by the tolerances. On the first 12 cycles of that run (ngspice alone), trtol=1 and trtol=7 both gave 1875 accepted and 578 rejected points, vntol=1e-4 with abstol=1e-9 gave 1873 and 559, and with ``uic`` trtol=1, trtol=7 and itl4=40 all gave 1947 and 603. Only the trapezoidal method (1405 points, 0.87 of the CPU, not adopted since the bench's Gear setting was chosen for its edges) and the pacer's removal (1198 points) moved it.

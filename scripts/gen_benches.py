@@ -41,13 +41,38 @@ def sample_index(edge):
     return f"let n = floor(mean(time lt ({periods}*per+{holds}*hold-per/20))*length(time) + 0.5) - 1"
 
 
-def preset(q_values):
+HOLD_SWITCH = [".model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+               "vpreset_on preset_on 0 pwl(0 1 1n 1 1.1n 0)",
+               "vpreset_high preset_high 0 {vcell}",
+               "vpreset_word preset_word 0 {vwlv}"]
+
+
+def held(node, level):
+    """A switch that holds a node at 0, vcell or vwlv for the first nanosecond, then opens."""
+    source = {"0": "0", "vcell": "preset_high", "vwlv": "preset_word"}[level]
+    return f"spreset_{node.replace('.', '_')} {node} {source} preset_on 0 preset_switch"
+
+
+def preset(q_values, switches=False):
     """Start without a reset pulse: the core's supply starts at 0, so the core is held clear until
     its header has brought it up, and the output latches hold the given values."""
     out = [".ic v(xdut.vddc)=0"]
     for bit, value in enumerate(q_values):
         high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
         out.append(f".ic v(xdut.xseq.xq{bit}.qint)={high} v(xdut.xseq.xq{bit}.qint_b)={low} v(q{bit})={high}")
+    if switches:
+        out += HOLD_SWITCH
+        # under uic a latch's inner nodes, which carry no linear capacitance, keep no .ic, and
+        # the unpowered core's outputs start wherever the first step leaves them, so the core's
+        # supply, cgood and the core's outputs are held low with the latches until every
+        # always-on gate has settled
+        core_outputs = [f"xdut.{name}{index}" for name in ("ra", "rsel", "dr") for index in range(4)] \
+            + [f"xdut.xseq.core_wsel{index}" for index in range(4)] \
+            + ["xdut.wlreq", "xdut.wr", "xdut.wden", "xdut.rd", "xdut.xseq.core_ended"]
+        out += [held(name, "0") for name in ["xdut.vddc", "xdut.cgood"] + core_outputs]
+        for bit, value in enumerate(q_values):
+            out += [held(f"xdut.xseq.xq{bit}.qint", "vcell" if value else "0"),
+                    held(f"xdut.xseq.xq{bit}.qint_b", "0" if value else "vcell")]
     return out
 
 
@@ -99,9 +124,15 @@ def all_cells():
 STEP_LIMIT = "0.5n"
 
 
-def tran(end, limit=STEP_LIMIT):
+def tran(end, limit=STEP_LIMIT, uic=False):
     periods, holds = end
-    return f".tran {{per/40}} {{{periods}*per+{holds}*hold}} 0 {{{limit}}}"
+    return f".tran {{per/40}} {{{periods}*per+{holds}*hold}} 0 {{{limit}}}" + (" uic" if uic else "")
+
+
+# The operating point took about 100 s of a read run's 240 s (575 Newton iterations under
+# dynamic gmin stepping), so the read, back-to-back and wake benches start with uic. The kit's OSDI
+# transistors take no initial charge from .ic, so a preset holds only on a node with a linear
+# capacitor (the extracted cells, q's load) or a switch, and these benches check every cell.
 
 
 # pattern
@@ -248,8 +279,8 @@ def backtoback():
     text, line = sources(sequence, start=1)
     out = [HEADER, "", "* pins", text, "* checkerboard"]
     out += initial_state(checkerboard)
-    out += ["", "* core powered up from 0, q at 0"] + preset([0, 0, 0, 0])
-    out += ["", tran(line.end), save("v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden)", all_cells()), ""]
+    out += ["", "* core powered up from 0, q at 0"] + preset([0, 0, 0, 0], switches=True)
+    out += ["", tran(line.end, uic=True), save("v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden)", all_cells()), ""]
     out += control_head()
     out += ["let read_errors = 0", "let cell_errors = 0", "let checks = 0", "let busy = 0"]
     for index, cycle in enumerate(sequence):
@@ -303,22 +334,33 @@ def read():
     sequence = read_cycles()
     text, line = sources(sequence, start=1)
     measured = line.edges[0]
+    preset_values = [1 - c for c in sequence[0].checks]
     out = [HEADER, "", "* pins", text, "* farthest word, its columns adverse"]
     out += initial_state(read_state)
     out += ["", "* core powered up from 0, q at the inverse of the target word"]
-    out += preset([1 - c for c in sequence[0].checks])
-    out += ["", tran(line.end), save("v(clk) v(q0) v(q1) v(q2) v(q3)"), ""]
+    out += preset(preset_values, switches=True)
+    out += ["", tran(line.end, uic=True), save("v(clk) v(q0) v(q1) v(q2) v(q3)", all_cells()), ""]
     out += control_head()
     out += [f"let t0 = {measured[0]}*per + {measured[1]}*hold - per/4", "let worst = 0"]
     for bit in range(4):
         out.append(f"meas tran access{bit} trig v(clk) val=$&half td=$&t0 rise=1 "
                    f"targ v(q{bit}) val=$&half td=$&t0 cross=1")
         out.append(f"let worst = max(worst, access{bit})")
-    out.append(sample_index(line.end))
-    out += ["let read_errors = 0", "let checks = 0"]
+    out += ["let checks = 0", "let preset_errors = 0", sample_index(measured)]
+    out += read_checks(range(4), preset_values, "preset_errors")
+    out += ["let read_errors = 0", sample_index(line.end)]
     out += read_checks(range(4), sequence[0].checks)
+    out += ["let cell_errors = 0"]
+    out += cell_checks(read_state)
+    expected = ROWS * COLUMNS + 8
     out += [
-        "if read_errors + abs(checks - 4) = 0",
+        "if preset_errors > 0",
+        '  echo "q lost its preset before the read in $&preset_errors bits"',
+        "end",
+        "if cell_errors > 0",
+        '  echo "cells lost: $&cell_errors"',
+        "end",
+        f"if read_errors + preset_errors + cell_errors + abs(checks - {expected}) = 0",
         "  let access_ns = worst*1e9",
         '  echo "access_ns = $&access_ns"',
         "else",
@@ -335,6 +377,15 @@ WAKE_ROW = 15
 WAKE_WORD = 1
 WAKE_DATA = 0b1100     # bits 0 and 1 discharge their bit lines and move q from its preset 1
 SLEEP_PERIODS = 2
+
+
+SLEEP_LEVELS = [
+    ("sleep", "vcell"), ("xdut.xpowergate.sleep_n", "0"), ("xdut.xpowergate.gate_p", "vcell"),
+    ("xdut.xpowergate.vddp_low", "vcell"), ("xdut.xpowergate.vddp_ok", "0"),
+    ("xdut.xpowergate.gate_w", "vwlv"), ("xdut.xpowergate.vwlp_low", "vcell"),
+    ("xdut.xpowergate.vwlp_ok", "0"), ("xdut.clamp", "vcell"), ("xdut.xpowergate.pgood_n", "vcell"),
+    ("xdut.pgood", "0"), ("xdut.xseqgate.sleep_n", "0"), ("xdut.xseqgate.gate", "vcell"),
+    ("xdut.xseqgate.vddc_low", "vcell")]
 
 
 def wake_state(row, column):
@@ -358,17 +409,20 @@ def wake():
     out.append(f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold - tfirst'")
     out += ["* data in the cells"]
     out += initial_state(wake_state)
-    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1])
+    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1], switches=True)
     out += ["", "* switched nodes at their discharged sleep level"]
     switched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)] + [f"xdut.xarray.vg{c}" for c in range(COLUMNS)]
     for name in switched:
         out.append(f".ic v({name})=0")
+    out += [held(name, "0") for name in switched]
+    out += ["", "* always-on sleep controls at their sleep levels"]
+    out += [held(name, level) for name, level in SLEEP_LEVELS]
     # vddc is not watched, since the pins' edges in sleep lift the unpowered core's supply above
     # 5 % of vdd
     watched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)]
-    out += ["", tran(line.end), save("v(sleep) v(q0) v(q1) v(q2) v(q3) v(ref_twake)",
+    out += ["", tran(line.end, uic=True), save("v(sleep) v(q0) v(q1) v(q2) v(q3) v(ref_twake)",
                                   " ".join(f"v({n})" for n in watched), all_cells()), ""]
     out += control_head()
     out += ["let twake = v(ref_twake)[0]", "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",

@@ -211,15 +211,32 @@ def read_q_points(delays, wrong_bit=None):
     ((0.3, 0.4, 0.5, 0.6), 0.6),
 ])
 def test_read_takes_the_slowest_bit(include, tmp_path, delays, worst):
-    cells = {(r, c): 0 for r in range(16) for c in range(16)}
+    cells = {(r, c): benches.read_state(r, c) for r in range(16) for c in range(16)}
     log = deck("read", stand_in(cells, read_q_points(delays)), tmp_path)
     assert figure(log, "access_ns") == pytest.approx(worst, abs=0.02), log[-2000:]
 
 
 def test_read_gives_no_time_for_wrong_data(include, tmp_path):
-    cells = {(r, c): 0 for r in range(16) for c in range(16)}
+    cells = {(r, c): benches.read_state(r, c) for r in range(16) for c in range(16)}
     log = deck("read", stand_in(cells, read_q_points((1, 1, 1, 1), wrong_bit=2)), tmp_path)
     assert figure(log, "access_ns") is None
+
+
+def test_read_gives_no_time_when_a_cell_is_lost(include, tmp_path):
+    cells = {(r, c): benches.read_state(r, c) for r in range(16) for c in range(16)}
+    cells[(4, 9)] ^= 1
+    log = deck("read", stand_in(cells, read_q_points((1, 1, 1, 1))), tmp_path)
+    assert figure(log, "access_ns") is None
+    assert "cells lost: 1" in log
+
+
+def test_read_gives_no_time_when_q_loses_its_preset(include, tmp_path):
+    cells = {(r, c): benches.read_state(r, c) for r in range(16) for c in range(16)}
+    points = read_q_points((1, 1, 1, 1))
+    points[2] = [("0", "{0*vcell}")]
+    log = deck("read", stand_in(cells, points), tmp_path)
+    assert figure(log, "access_ns") is None
+    assert "q lost its preset" in log
 
 
 def test_read_target_holds_both_values_against_adverse_columns():
@@ -236,7 +253,7 @@ def test_read_target_holds_both_values_against_adverse_columns():
 
 
 def test_read_presets_q_to_the_inverse_of_the_target():
-    lines = [x for x in benches.read().splitlines() if "xseq.xq" in x]
+    lines = [x for x in benches.read().splitlines() if x.startswith(".ic") and "xseq.xq" in x]
     assert len(lines) == 4
     for bit, line in enumerate(lines):
         value = (benches.TARGET_DATA >> bit) & 1
