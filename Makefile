@@ -94,18 +94,19 @@ datasheet: $(VENV)/matplotlib.stamp
 	$(VENV)/bin/python scripts/datasheet.py $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)" \
 		$(if $(wildcard $(DATASHEET_CURVES)/label),--curves $(DATASHEET_CURVES))
 
-# simulations behind the datasheet's curves, at tt, outside CI; the label is written last, so
-# that an unfinished set is not plotted
+# simulations behind the datasheet's curves, at tt, outside CI; a sweep point outside a row's
+# conditions misses that row, so sim's verdict is ignored and the plot script checks each value;
+# the label is written last, so that an unfinished set is not plotted
 datasheet-runs: all
 	mkdir -p $(DATASHEET_CURVES)
 	rm -f $(DATASHEET_CURVES)/label
-	$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_fast \
+	-$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_fast \
 		--corner tt --at mode=0 --at vdd=1.08,1.14,1.2,1.26,1.32 --at vdd_low=0.8 --at temp=25
-	$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_low \
+	-$(SIGNOFF) sim signoff/linebank.toml read -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/read_low \
 		--corner tt --at mode=1 --at vdd=1.2 --at vdd_low=0.68,0.72,0.76,0.8,0.84,0.88 --at temp=25
-	$(SIGNOFF) sim signoff/linebank.toml sleep -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/sleep \
-		--corner tt,ff_hot --at mode=1 --at vdd_low=0.8 --at temp=-20,0,25,55,85
-	$(SIGNOFF) sim signoff/linebank.toml snm -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/snm \
+	-$(SIGNOFF) sim signoff/linebank.toml sleep -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/sleep \
+		--corner tt --at mode=1 --at vdd_low=0.8 --at temp=-20,0,25,55,85
+	-$(SIGNOFF) sim signoff/linebank.toml snm -j $(DATASHEET_JOBS) --out $(DATASHEET_CURVES)/snm \
 		--corner tt --at vdd=0.72 --at temp=25
 	echo "\`\`make datasheet-runs\`\` of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')" \
 		> $(DATASHEET_CURVES)/label

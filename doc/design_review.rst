@@ -139,7 +139,7 @@ Review of the first landing
    * - L6
      - A pattern run took up to 40 minutes and CI 67 minutes in the first landing's ``.ci/run``, before the transistor sequencer was added.
      - serious
-     - reltol=3e-4 with a 0.5 ns step limit, and in the pattern reltol=1e-3 with the step paced only through the accesses. reltol=1e-3 on the read moved its figure by 1.1 % and was not adopted. The read bench presets q and starts the core from 0 in place of a reset and a first read, which halves its runs. The read, back-to-back and wake benches skip the operating point (``uic``), with the latches, the core's outputs and the sleep controls held by switches for the first nanosecond, and the two configurations run side by side in ``.ci/run`` (see the failure notes).
+     - reltol=3e-4 with a 0.5 ns step limit, and in the pattern reltol=1e-3 with the step paced only through the accesses. reltol=1e-3 on the read moved its figure by 1.1 % and was not adopted. The read bench presets q and starts the core from 0 in place of a reset and a first read, which halves its runs. The read, back-to-back and wake benches skip the operating point (``uic``), with the latches, the core's outputs and the sleep controls held by switches for the first nanosecond (see the failure notes).
      - The CPU table in ``README.md``, from the sign-off run named there.
    * - L7
      - On a clean clone ``make test`` stopped with "No module named pytest" where the machine's Python has none.

@@ -77,7 +77,7 @@ On a fresh machine with the tools below, from the project root:
 
 The first builds the sequencer netlist, the co-simulation image and the column's layout, and simulates the pattern at the typical corner in fast mode. The second installs pytest into a virtual environment under `build/` and runs the project's tests. `.ci/run` does both, measures LU.b and the wide-metal spacing rules on the drawn column with the project's own script (`make rules`, described in `doc/rule_check.rst`), and then runs `signoff run` on every configuration in `signoff/`: `signoff/linebank.toml` for the macro and `signoff/column.toml` for the drawn column (DRC, LVS, extraction and the row `rbl_discharge`).
 
-The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, KLayout with its Python module, Python 3 with its `venv` module, and the kit under `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff`, the machine's sign-off command, which runs every bench at its corners and holds each figure to the specification's limits in `signoff/linebank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. It also needs ngspice 45 with the kit's OSDI models and `d_cosim`, Icarus Verilog, Yosys with `read_slang`, KLayout with its Python module, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with its `venv` module, and the kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout
 
@@ -111,6 +111,11 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 |---|---|
 | `cells/` | one subcircuit a block; `column.spice` and `array.spice` are written by `scripts/gen_array.py` |
 | `rtl/linebank_seq.sv` | the sequencer, synthesised by `make seq` onto the kit's cells (`scripts/synth_seq.tcl`, `scripts/seq_spice.py`) into `build/linebank_seq.spice` |
+| `rtl/linebank_model.sv`, `rtl/linebank_analog.sv` | the timed model of the macro: the sequencer's RTL with a model of the analog blocks, whose delays are parameters for each corner and mode (`rtl/linebank_timing_tt.svh` holds typical values) |
+| `scripts/model_bench.py`, `benches/model/` | the model's parameters from block simulations at each corner, the model's read and the macro's transistor read (benches `model` and `model_blocks`) |
+| `scripts/logic_bench.sh`, `tests/rtl/` | the sequencer's reset test and the self-checking bench of the timed model in Icarus (bench `logic`) |
+| `flow/`, `scripts/flow_bench.sh` | the sequencer through the stock OpenROAD flow at the kit's slow and fast libraries (bench `flow`, `make flow`) |
+| `scripts/datasheet.py` | the datasheet's results and curves (`make datasheet`, `make datasheet-runs`) |
 | `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts and the generated checks, and the sequencer's Icarus testbenches |
@@ -118,7 +123,7 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `scripts/rule_check.py` | LU.b and the wide-metal spacing rules, measured on a GDS (`make rules`) |
 | `scripts/crossings.py` | every block bench at the crossings of the specification's ranges (`make crossings`), written to `doc/crossings.rst` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
-| `doc/` | the design review table, the notes on design failures, the crossing runs and the rule script |
+| `doc/` | the datasheet, the design review table, the notes on design failures, the crossing runs and the rule script |
 
 ## CPU time
 
