@@ -132,7 +132,7 @@ def parameters(measured):
         found[f"BITLINE_{mode}"] = read["bitline_ns"]
         found[f"SENSE_{mode}"] = read["sense_ns"]
 
-        # the dummy line may lead the addressed row, which no model delay can, so the lead comes off the chain
+        # the dummy line may rise ahead of the addressed row, which no model delay can, so that head start comes off the chain
         found[f"DUMMY_{mode}"] = max(read["dummy_ns"], 0.0)
         found[f"CHAIN_{mode}"] = read["chain_ns"] + min(read["dummy_ns"], 0.0)
 

@@ -28,8 +28,7 @@ rstart starts start_n 300
 rread reads read_over 300
 ra ras ra 300
 
-* the sequencer's select and window flops, in the kit cells it is made of: done ends the request, and the
-* dummy line's fall clears the select
+* the sequencer's select and window flops, in the kit cells it is made of
 xrsel rsel3 clk vddc clear_n vddc 0 sg13g2_dfrbpq_1
 xfinish finish_n dwl ended vddc 0 sg13g2_nand2b_1
 xclear clear_n finish_n start_n vddc 0 sg13g2_and2_1

@@ -28,20 +28,30 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit aa75b3b, at the corner and sample that gave the worst value. The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, sleep and back-to-back benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. Rows not met, and the parts not built yet, are listed in `signoff/pending`.
+Every figure below is from one `.ci/run` on a clean clone of commit e1ac1c5, with an empty HOME, at the corner and sample that gave the worst value. Both configurations gave SIGNOFF PASS. The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.839 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.8359 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | Read access time, low mode, VDD 0.72 V | at most 40 | 21.967 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 | 32.488 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
+| Read access time, low mode, VDD 0.68 V | at most 60 | 32.504 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
 | Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 224.91 | mV | ff_hot temp=85 vdd=0.72 sample 18 | met |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 13.808 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 13.807 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.74794 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
 | Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 27.332 | uW | tt mode=0 vdd=1.2 | met on the schematic |
+| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.637 | % | fs_hot temp=85 vdd=1.08 | met on the schematic |
+| Sequencer with the timed model, self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
+| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.2255 | ns | tt | met |
+| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1137 | ns | tt | met |
+| Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 |  | tt | met |
+| An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
+| An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
+| Read of a 1, farthest row, 15 cells leaking into the bit line: sense input above its own trip as the output latch closes, every mismatch sample, both modes | at least 100 | 306.6 | mV | ss_cold mode=1 sample 15 | met on the schematic |
+| Read of a 0, farthest row, no help from the other cells: sense input below its own trip one sense delay before the output latch closes, every mismatch sample, both modes | at least 100 | 368.96 | mV | ss_cold mode=1 sample 13 | met on the schematic |
+| Bits held wrong by the output latches after the gate closes, read of a 1 and of a 0, every mismatch sample, both modes | at most 0 | 0 | bits | ss_cold mode=0 sample 1 | met on the schematic |
 | Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 112.75 | mV | ss_cold mode=1 sample 5 | met on the schematic |
 | Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 2.0733 | ns | ss_cold mode=0 sample 5 | met on the schematic |
 | Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 26.87 | ns | ss_cold mode=1 sample 5 | met on the schematic |
@@ -49,24 +59,18 @@ Every figure below is from one `.ci/run` on a clean clone of commit aa75b3b, at 
 | Writes of 1, 0 and 1 leave the cell right, every mismatch sample, both modes | at least 1 | 1 |  | tt mode=0 sample 1 | met on the schematic |
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | First read after sleep in low mode at 0.72 V, a word of the farthest row whose zeros discharge their bit lines and whose ones find them precharged | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
-| An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
+| Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.6331 | ns | tt | met |
+| Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.2439 | ns | tt | met |
+| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3058 |  | ss_cold vdd=1.08 | met on the schematic |
+| Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.5137 |  | ff_hot vdd_low=0.72 | met on the schematic |
 
-The read-margin rows were left out of that run's configuration by mistake. Their figures come from `signoff sim` runs of bench read_margin with 30 samples at ss_cold and ff_hot in both modes, on the same design:
-
-| Row | Limit | Worst | Unit | Where |
-|---|---|---|---|---|
-| Read of a 1: sense input above its own trip as the output latch closes | at least 100 | 306.6 | mV | ss_cold mode=1 sample 15 |
-| Read of a 0: sense input below its own trip one sense delay before the latch closes | at least 100 | 369.0 | mV | ss_cold mode=1 sample 13 |
-| Bits held wrong by the output latches | at most 0 | 0 | bits | every sample |
-
-The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same `.ci/run`: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, and its row on the extracted column at every corner:
+The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Fast-mode read of row 15: rwl15 at half supply to rbl at the sense trip (52 % of vdd), the other 15 rows holding qb low, read mux load on rbl | at most 1.6 | 0.51947 | ns | ss_cold | met |
 
-In sleep at ff, 85 C, 0.8 V the macro draws 0.583 uA from vdd, 0.045 uA from vwl and 0.121 uA from vddl (`signoff sim` of bench sleep there, the same design). The back-to-back bench's latest end of an access, rd or wden low after its clock edge, is 60.6 ns of the 100 ns cycle in low mode at ss_cold and 11.3 ns of 20 ns in fast mode (`signoff sim` runs of bench backtoback at ss_cold). The read access at ss_cold, 0.72 V moved from 17.4 ns in the previous landing to 22.0 ns, with the column's extracted wiring on the bit lines and the clock gate in front of the sequencer's core.
+In sleep at ff, 85 C, 0.8 V the macro draws 0.583 uA from vdd, 0.045 uA from vwl and 0.121 uA from vddl (bench sleep in the same run). The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
 
 ## Using it
 
@@ -127,20 +131,22 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-Time of each bench's runs in that `.ci/run` (commit aa75b3b, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 85.5 minutes of wall time, with about 600 minutes of CPU in the macro's benches, and exited 0.
+Time of each bench's runs in that `.ci/run` (commit e1ac1c5, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 81.7 minutes of wall time (4904 s), with 609 minutes of CPU in the macro's benches, and exited 0. That is over the 75 minutes that the project allows, and stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 23.6 min | 25.8 min (ss_cold, low mode) | 235 min |
-| read | 30 | 227 s | 308 s (fs_hot, low mode, 0.68 V) | 117 min |
-| wake | 20 | 277 s | 319 s | 94 min |
-| write | 300 | 15.5 s | 24 s | 79 min |
-| backtoback | 3 | 17.2 min | 17.2 min | 51 min |
-| power | 1 | 13.4 min | 13.4 min | 13.4 min |
-| sleep | 1 | 6.2 min | 6.2 min | 6.2 min |
-| snm | 300 | 0.5 s | 0.7 s | 2.6 min |
+| pattern | 10 | 20.3 min | 23.3 min (fs_hot, low mode) | 205 min |
+| wake | 20 | 264 s | 314 s (fs_hot, low mode, -20 C) | 86 min |
+| read | 30 | 163 s | 194 s (tt, low mode, -20 C) | 83 min |
+| write | 300 | 14.7 s | 25.6 s | 76 min |
+| backtoback | 3 | 17.1 min | 17.2 min (sf_cold, low mode) | 51 min |
+| model | 10 | 253 s | 272 s (fs_hot, -20 C) | 42 min |
+| read_margin | 120 | 18.3 s | 34.1 s | 38 min |
+| power | 1 | 12.9 min | | 12.9 min |
+| sleep | 1 | 6.2 min | | 6.2 min |
+| model_blocks | 4 | 82 s | 84 s | 5.4 min |
+| snm | 300 | 0.4 s | 0.7 s | 2.4 min |
+| flow | 1 | 70 s | | 1.2 min |
 | logic | 1 | under 1 s | | |
 
-The read-margin bench, left out of that run, takes 15 to 20 s a run in `signoff sim` (120 runs, about 35 minutes of CPU). The column's configuration takes under 30 s, its planted fault included.
-
-No run reached 30 minutes. CI missed its 75-minute limit and its aim of 45 minutes. Pattern runs hold 40 % of the CPU time. The back-to-back runs started last in that run, after the 300 write runs, and left the other cores idle for their last 15 minutes, so the rows are now ordered to start them first. The write bench costs 2.7 times its earlier 6 s a run, because each run now simulates the timer to take its window.
+The read, back-to-back and wake benches start without an operating point, which took about 100 s of a read run, so their runs are shorter than in the previous landing (read 227 s, wake 277 s a run) although the read bench now checks every cell. The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
