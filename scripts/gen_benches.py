@@ -53,26 +53,26 @@ def held(node, level):
     return f"spreset_{node.replace('.', '_')} {node} {source} preset_on 0 preset_switch"
 
 
-def preset(q_values, switches=False):
+def preset(q_values):
     """Start without a reset pulse: the core's supply starts at 0, so the core is held clear until
     its header has brought it up, and the output latches hold the given values."""
     out = [".ic v(xdut.vddc)=0"]
     for bit, value in enumerate(q_values):
         high, low = ("{vcell}", "0") if value else ("0", "{vcell}")
         out.append(f".ic v(xdut.xseq.xq{bit}.qint)={high} v(xdut.xseq.xq{bit}.qint_b)={low} v(q{bit})={high}")
-    if switches:
-        out += HOLD_SWITCH
-        # under uic a latch's inner nodes, which carry no linear capacitance, keep no .ic, and
-        # the unpowered core's outputs start wherever the first step leaves them, so the core's
-        # supply, cgood and the core's outputs are held low with the latches until every
-        # always-on gate has settled
-        core_outputs = [f"xdut.{name}{index}" for name in ("ra", "rsel", "dr") for index in range(4)] \
-            + [f"xdut.xseq.core_wsel{index}" for index in range(4)] \
-            + ["xdut.wlreq", "xdut.wr", "xdut.wden", "xdut.rd", "xdut.xseq.core_ended"]
-        out += [held(name, "0") for name in ["xdut.vddc", "xdut.cgood"] + core_outputs]
-        for bit, value in enumerate(q_values):
-            out += [held(f"xdut.xseq.xq{bit}.qint", "vcell" if value else "0"),
-                    held(f"xdut.xseq.xq{bit}.qint_b", "0" if value else "vcell")]
+    out += HOLD_SWITCH
+
+    # under uic a latch's inner nodes, which carry no linear capacitance, keep no .ic, and the
+    # unpowered core's outputs start wherever the first step leaves them, so the core's supply,
+    # cgood and the core's outputs are held low with the latches until every always-on gate has
+    # settled
+    core_outputs = [f"xdut.{name}{index}" for name in ("ra", "rsel", "dr") for index in range(4)] \
+        + [f"xdut.xseq.core_wsel{index}" for index in range(4)] \
+        + ["xdut.wlreq", "xdut.wr", "xdut.wden", "xdut.rd", "xdut.xseq.core_ended"]
+    out += [held(name, "0") for name in ["xdut.vddc", "xdut.cgood"] + core_outputs]
+    for bit, value in enumerate(q_values):
+        out += [held(f"xdut.xseq.xq{bit}.qint", "vcell" if value else "0"),
+                held(f"xdut.xseq.xq{bit}.qint_b", "0" if value else "vcell")]
     return out
 
 
@@ -279,7 +279,7 @@ def backtoback():
     text, line = sources(sequence, start=1)
     out = [HEADER, "", "* pins", text, "* checkerboard"]
     out += initial_state(checkerboard)
-    out += ["", "* core powered up from 0, q at 0"] + preset([0, 0, 0, 0], switches=True)
+    out += ["", "* core powered up from 0, q at 0"] + preset([0, 0, 0, 0])
     out += ["", tran(line.end, uic=True), save("v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden)", all_cells()), ""]
     out += control_head()
     out += ["let read_errors = 0", "let cell_errors = 0", "let checks = 0", "let busy = 0"]
@@ -338,7 +338,7 @@ def read():
     out = [HEADER, "", "* pins", text, "* farthest word, its columns adverse"]
     out += initial_state(read_state)
     out += ["", "* core powered up from 0, q at the inverse of the target word"]
-    out += preset(preset_values, switches=True)
+    out += preset(preset_values)
     out += ["", tran(line.end, uic=True), save("v(clk) v(q0) v(q1) v(q2) v(q3)", all_cells()), ""]
     out += control_head()
     out += [f"let t0 = {measured[0]}*per + {measured[1]}*hold - per/4", "let worst = 0"]
@@ -409,7 +409,7 @@ def wake():
     out.append(f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold - tfirst'")
     out += ["* data in the cells"]
     out += initial_state(wake_state)
-    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1], switches=True)
+    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1])
     out += ["", "* switched nodes at their discharged sleep level"]
     switched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)] + [f"xdut.xarray.vg{c}" for c in range(COLUMNS)]
