@@ -89,3 +89,18 @@ Presets lost without an operating point
 The operating point took about 100 s of a 240 s read run (575 Newton iterations under dynamic gmin stepping, tt, 1.08 V), so the read, back-to-back and wake benches now start with ``uic``. In the first such run of bench read at ss_cold, 1.08 V, 85 C, q2 and q3 lost their preset ones before the read and the access of the zeros was not measured. The kit's OSDI transistors take no initial charge from ``.ic``, so the latches' inner nodes started at 0, and the unpowered core's rd output started high, which opened the output latches as cgood rose. The benches now hold the latches' inner nodes, the core's supply, cgood and the core's outputs through switches for the first nanosecond, the wake bench also holds the always-on sleep controls and the switched nodes, and the read bench checks q's preset before the edge and every cell at the end. The same runs then gave 3.836 ns at -20 C and 3.773 ns at 85 C, against 3.839 ns from the operating point at -20 C.
 
 The pattern bench, started with ``uic`` as well, stopped with a time step too small 5.64 us into the low-mode run at ss_cold (``signoff sim``), so it keeps its operating point. Its step count is set by breakpoints rather than by the tolerances. On the first 12 cycles of that run (ngspice alone), trtol=1 and trtol=7 both gave 1875 accepted and 578 rejected points, vntol=1e-4 with abstol=1e-9 gave 1873 and 559, and with ``uic`` trtol=1, trtol=7 and itl4=40 all gave 1947 and 603. Only the trapezoidal method (1405 points, 0.87 of the CPU, not adopted since the bench's Gear setting was chosen for its edges) and the pacer's removal (1198 points) moved it.
+
+First access after a low-mode wake that never ended
+---------------------------------------------------
+
+The ``ended`` flop, which marks the end of an access's window, took its D input from a kit tie-high cell on the core's switched supply. In the design review's run after a low-mode wake at ss, -20 C, 0.72 V (design review, section "Review of the signed-off macro"), that cell's output sat near 0.45 V for about 70 ns, so a read clocked at the first edge after ready raised done without setting ``ended``; the access never ended and the sequencer ignored every later edge. ready also rose before the core's accept path had settled, and that read loaded row 0 in place of row 15. ``ended`` now loads ``busy``, which is high whenever its clear lets go, so the core takes no constant at all; ready waits for an ``alive`` latch in the core that sets only once the core is out of reset and idle; and every core output into a powered block is held low until then. The wake bench, which had clocked the first read at a fixed 10 or 30 ns after sleep and never checked that an access ended, now clocks it at the first edge after ready and checks that each access ends.
+
+Wake bench clock taken from ready
+---------------------------------
+
+Several ways of starting the wake benches' clock at ready failed before the present one. Lossless transmission lines (``T`` elements) as delays of a step at ready stopped the macro's transient with "timestep too small" at the clock node. Steps made by behavioural sources at fixed offsets from a node that held the crossing time gave no clock edge at all: a brace expression inside a behavioural source's expression is put into the expression as text, not as its value, so ``- {0.12 + 1*per/2*1e9}`` subtracted 0.12 and added half a period, and every step rose at once. With the offsets in parentheses, every behavioural source that held or counted the crossing time cost three to five times the Newton iterations of the same run with fixed sources: a node following the time through a behavioural current source, a flag that held itself through a behavioural source, a node counting from that flag, and a timer model of behavioural current sources (ngspice's ``rusage`` on the core-wake bench at ss_cold, 0.72 V: 7420 and 16666 iterations against 1830 to 3282 for the same stretch with fixed sources, and 9 minutes of CPU for a run that now takes 38 s). A source that parked the steps at 1e6 ns until the crossing made some runs stop at their first point with a singular matrix, and one at 1e3 ns ran at the slow rate. The benches now stop the run at the first point where ready has crossed half supply after twake (ngspice's ``stop when``), set each step's PWL source from that point with ``alter`` and resume, so that only independent sources drive the pins.
+
+First edge after ready ignored
+------------------------------
+
+With ready waiting for the core's ``alive`` latch and the wake bench clocking its first read at the first edge after ready, that read was ignored at ss, -20 C in both modes (``signoff sim`` of bench wake at 1.08 V and at 0.72 V): q kept its preset ones, 2 wrong bits, while the write and read that followed were right. pgood rises last, 2.8 ns after sleep falls in fast mode and 15.0 ns after it in low mode, and the core's accept term held pgood, so pgood's rise reached ``alive`` and ready through a latch and two gates, faster than it reached the select registers' inputs through accept and their enable muxes, and the edge 0.18 ns after ready found those inputs unsettled. The core-wake bench, whose pgood rises 1 ns after sleep, wakes with the reset release last, which ``alive`` takes as its data, and its read was right (``signoff sim`` at ss_cold, 0.72 V). pgood is now left out of accept: ce must be low until ready by the datasheet's rule, and ready still waits for pgood.

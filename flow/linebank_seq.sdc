@@ -13,6 +13,10 @@ create_clock -name done -period $period -waveform {0 1} [get_ports done]
 create_generated_clock -name window -source [get_ports done] -divide_by 1 -invert \
     [get_pins -of_objects [get_nets latch_gate] -filter "direction == output"]
 
+# alive holds 1 through every access, as its gate opens only while the core is idle, so done
+# reaches the output latches' gate through ended alone and not through alive
+set_sense -type clock -stop_propagation [get_pins -hierarchical {core/alive*/Q}]
+
 # margins and derates
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -59,9 +63,10 @@ set_input_delay {*}$at_clk -min 0.5 [get_ports dwl]
 
 # the window is 1.5 times a read, so the sense outputs settle a third of it (0.95 ns at ff_hot)
 # before done; they next move when rd falls, once wlreq's fall has gone round the timer and the
-# read clear
+# read clear: 1.40 ns after done at ff_hot, 1.32 V, 85 C (rd falling at 1.28 ns; signoff sim of
+# bench read there, 2026-12-25, transistor sequencer), of which 1.1 ns is taken
 set_input_delay {*}$at_done -max -0.9 [get_ports {dout[*]}]
-set_input_delay {*}$at_done -min 0.8 [get_ports {dout[*]}]
+set_input_delay {*}$at_done -min 1.1 [get_ports {dout[*]}]
 
 # the outside samples q at the next clock edge, at least 8 ns after done
 set_output_delay {*}$at_done -max [expr {$period - 8.0}] [get_ports {q[*]}]
@@ -92,5 +97,5 @@ set_max_delay $period -ignore_clock_latency -from [get_ports rst_n] -to [get_clo
 # the selects load a word only while idle, so no clock edge lowers wlreq
 set_false_path -from [get_clocks clk] -fall_to [get_ports wlreq]
 
-# ended's D is tied high, so done never raises wlreq
+# ended loads busy, which is high whenever done can clock it, so done never raises wlreq
 set_false_path -from [get_clocks done] -rise_to [get_ports wlreq]

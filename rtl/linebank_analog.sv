@@ -76,11 +76,17 @@ module linebank_analog #(
     endfunction
 
     // headers, clamps, ready detector, core header
-    logic headers_up;
+    logic headers_up, powered = 1'b0;
 
-    assign #(header_wake, 0) headers_up = ~sleep;
+    assign #(header_wake, 0) headers_up = ~sleep & powered;
     assign #(line_wake, 0) pgood = headers_up;
-    assign #(core_wake, 0) cgood = ~sleep;
+    assign #(core_wake, 0) cgood = ~sleep & powered;
+
+    // Time zero is a power-on, so pgood and cgood start at 0 rather than unknown. The supplies
+    // switch on behind a zero delay, once the delays of the starting mode are set, since those
+    // are still 0 when the assignments above first run.
+    initial
+        #0 powered = 1'b1;
 
     // addressed word line and the timer's dummy line, which rise and fall together
     logic raised, line;

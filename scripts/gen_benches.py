@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import Cycle, Timeline, sources  # noqa: E402
+from stimulus import Cycle, Timeline, ready_control, ready_sources, sources  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -38,7 +38,11 @@ def initial_state(value):
 def sample_index(edge):
     """Index of the last output point a twentieth of a period before a clock edge, the end of q's valid interval."""
     periods, holds = edge
-    return f"let n = floor(mean(time lt ({periods}*per+{holds}*hold-per/20))*length(time) + 0.5) - 1"
+    return sample_before(f"{periods}*per+{holds}*hold")
+
+
+def sample_before(time):
+    return f"let n = floor(mean(time lt ({time}-per/20))*length(time) + 0.5) - 1"
 
 
 HOLD_SWITCH = [".model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
@@ -67,8 +71,9 @@ def preset(q_values):
     # cgood and the core's outputs are held low with the latches until every always-on gate has
     # settled
     core_outputs = [f"xdut.{name}{index}" for name in ("ra", "rsel", "dr") for index in range(4)] \
-        + [f"xdut.xseq.core_wsel{index}" for index in range(4)] \
-        + ["xdut.wlreq", "xdut.wr", "xdut.wden", "xdut.rd", "xdut.xseq.core_ended"]
+        + ["xdut.wlreq", "xdut.wr", "xdut.wden", "xdut.rd"] \
+        + [f"xdut.xseq.core_{name}{index}" for name in ("ra", "rsel", "wsel", "dr") for index in range(4)] \
+        + [f"xdut.xseq.core_{name}" for name in ("wlreq", "wr", "wden", "rd", "ended", "alive")]
     out += [held(name, "0") for name in ["xdut.vddc", "xdut.cgood"] + core_outputs]
     for bit, value in enumerate(q_values):
         out += [held(f"xdut.xseq.xq{bit}.qint", "vcell" if value else "0"),
@@ -377,6 +382,11 @@ WAKE_ROW = 15
 WAKE_WORD = 1
 WAKE_DATA = 0b1100     # bits 0 and 1 discharge their bit lines and move q from its preset 1
 SLEEP_PERIODS = 2
+# the second access writes a row other than 0, so that a row address not yet loaded shows;
+# its data moves q both ways on the read that follows
+WAKE_WRITE = (6, 2, 0b1011)
+# ready must rise within this share of a period after sleep falls, or the run has too few edges
+READY_BUDGET = 0.5
 
 
 SLEEP_LEVELS = [
@@ -394,23 +404,17 @@ def wake_state(row, column):
     return checkerboard(row, column)
 
 
-def wake():
-    """Sleep from the start, every switched node discharged, ce high throughout, q preset to ones;
-    wake, then one read of a word farthest from the periphery whose zeros must discharge their
-    bit lines and move q, and whose ones must find them precharged."""
-    sleeping = [Cycle(ce=1, we=1, address=0b111111, data=0b0000) for _ in range(SLEEP_PERIODS)]
-    sequence = [Cycle(ce=0)] + sleeping + [
-        Cycle(ce=1, we=0, address=WAKE_ROW << 2 | WAKE_WORD),
-        Cycle(ce=0, we=1, address=0b100001, data=0b0110),
-        Cycle(ce=0)]
-    text, line = sources(sequence, start=1)
-    wake_edge = line.edges[1 + SLEEP_PERIODS]
-    out = [HEADER, "", "* pins", text]
-    out.append(f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold - tfirst'")
-    out += ["* data in the cells"]
-    out += initial_state(wake_state)
-    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1])
-    out += ["", "* switched nodes at their discharged sleep level"]
+def wake_final(row, column):
+    written_row, written_word, data = WAKE_WRITE
+    if (row, column % WORDS) == (written_row, written_word):
+        return (data >> (column // WORDS)) & 1
+    return wake_state(row, column)
+
+
+def asleep():
+    """Every switched node at its discharged sleep level and the always-on sleep controls at
+    theirs, held for the first nanosecond."""
+    out = ["", "* switched nodes at their discharged sleep level"]
     switched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)] + [f"xdut.xarray.vg{c}" for c in range(COLUMNS)]
     for name in switched:
@@ -418,14 +422,45 @@ def wake():
     out += [held(name, "0") for name in switched]
     out += ["", "* always-on sleep controls at their sleep levels"]
     out += [held(name, level) for name, level in SLEEP_LEVELS]
+    return out
+
+
+def wake_accesses():
+    row, word, data = WAKE_WRITE
+    first = Cycle(ce=1, we=0, address=WAKE_ROW << 2 | WAKE_WORD, checks=[(WAKE_DATA >> b) & 1 for b in range(4)])
+    return [first,
+            Cycle(ce=1, we=1, address=row << 2 | word, data=data),
+            Cycle(ce=1, we=0, address=row << 2 | word, data=data, checks=[(data >> b) & 1 for b in range(4)])]
+
+
+def wake():
+    """Sleep from the start, every switched node discharged, ce high throughout, q preset to ones;
+    wake, then a read at the edge where ready crosses half supply, of a word farthest from the
+    periphery whose zeros must discharge their bit lines and move q and whose ones must find them
+    precharged, then a write to another row and its read, one access an edge. Each access must end
+    before the next edge, and every cell is checked at the end."""
+    accesses = wake_accesses()
+    sleeping = [Cycle(ce=1, we=1, address=0b111111, data=0b0000) for _ in range(SLEEP_PERIODS)]
+    first = accesses[0]
+    before = sleeping + [Cycle(ce=1, we=first.we, address=first.address, edge=False)]
+    text, line, _ = ready_sources(before, accesses)
+    wake_edge = line.edges[-1]
+    out = [HEADER, "", f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold'",
+           f".param tstop='twake + {READY_BUDGET + len(accesses)}*per'", "", "* pins", text]
+    out += ["* data in the cells"]
+    out += initial_state(wake_state)
+    out += ["", "* core's supply at 0, output latches holding ones"] + preset([1, 1, 1, 1])
+    out += asleep()
     # vddc is not watched, since the pins' edges in sleep lift the unpowered core's supply above
     # 5 % of vdd
     watched = ["xdut.vddp", "xdut.vwlp"] + [f"xdut.rbl{c}" for c in range(COLUMNS)] \
         + [f"xdut.wbl{c}" for c in range(COLUMNS)]
-    out += ["", tran(line.end, uic=True), save("v(sleep) v(q0) v(q1) v(q2) v(q3) v(ref_twake)",
-                                  " ".join(f"v({n})" for n in watched), all_cells()), ""]
-    out += control_head()
-    out += ["let twake = v(ref_twake)[0]", "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",
+    out += ["", ".tran {per/40} {tstop} 0 {" + STEP_LIMIT + "} uic",
+            save("v(sleep) v(clk) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden) v(ref_twake) v(ref_tstop)",
+                 " ".join(f"v({n})" for n in watched), all_cells()), ""]
+    out += [".control"] + ready_control() + control_head()[2:]
+    out += ["let twake = v(ref_twake)[0]", "let tstop = v(ref_tstop)[0]",
+            "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",
             "let charged = 0", "let preset = 0"]
     for name in watched:
         out += [f"if v({name})[k] gt 0.05*2*half",
@@ -434,27 +469,53 @@ def wake():
                 "end"]
     for bit in range(4):
         out.append(f"let preset = preset + (v(q{bit})[k] gt half)")
-    out += ["let cell_errors = 0", "let checks = 0"]
-    out += cell_checks(wake_state)
-    out.append(sample_index(line.edges[2 + SLEEP_PERIODS]))
+
+    # accesses from the edge at ready; each must end before the next edge, and ready stays high
+    out += ["let cell_errors = 0", "let checks = 0", "let access_errors = 0", "let ended = 0",
+            "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
+            "meas tran first_edge when v(clk)=$&half rise=1 td=$&twake",
+            "let ready_ns = (ready_at - twake)*1e9",
+            "let edge_ns = (first_edge - ready_at)*1e9",
+            "meas tran ready_least min v(ready) from=$&first_edge to=$&tstop",
+            "if ready_least lt half",
+            "  let access_errors = access_errors + 1",
+            '  echo "ready fell after its rise"',
+            "end"]
+    for index, cycle in enumerate(accesses):
+        phase = "wden" if cycle.we else "rd"
+        out += [f"let t = first_edge + {index}*per - per/4",
+                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
+                f"if end{index} lt per",
+                "  let ended = ended + 1",
+                "else",
+                f'  echo "access {index} did not end within its period"',
+                "end"]
+    out += cell_checks(wake_final)
+    out.append(sample_before(f"first_edge + per"))
     out += ["let read_errors = 0"]
-    values = [(WAKE_DATA >> bit) & 1 for bit in range(4)]
-    out += read_checks(range(4), values)
-    moving = [bit for bit in range(4) if not values[bit]]
+    out += read_checks(range(4), first.checks)
+    out.append(sample_before(f"first_edge + {len(accesses)}*per"))
+    out += read_checks(range(4), accesses[-1].checks, "access_errors")
+    moving = [bit for bit in range(4) if not first.checks[bit]]
+    expected = ROWS * COLUMNS + 8
     out += [
+        f"let access_errors = access_errors + {len(accesses)} - ended",
         "if charged > 0",
         '  echo "switched nodes not discharged when sleep fell: $&charged"',
         "end",
         "if preset <> 4",
         '  echo "q not preset to ones when sleep fell: $&preset of 4"',
         "end",
-        f"if checks <> {ROWS * COLUMNS + 4}",
-        f'  echo "only $&checks of {ROWS * COLUMNS + 4} checks ran"',
+        f"if checks <> {expected}",
+        f'  echo "only $&checks of {expected} checks ran"',
         "end",
-        f"if charged + abs(preset - 4) + abs(checks - {ROWS * COLUMNS + 4}) = 0",
+        'echo "ready_ns = $&ready_ns"',
+        'echo "edge_ns = $&edge_ns"',
+        f"if charged + abs(preset - 4) + abs(checks - {expected}) = 0",
         '  echo "lost_cells = $&cell_errors"',
         '  echo "first_read_errors = $&read_errors"',
-        "  if read_errors + cell_errors = 0",
+        '  echo "access_errors = $&access_errors"',
+        "  if read_errors + cell_errors + access_errors = 0",
         "    let slowest = 0",
     ]
     for bit in moving:
@@ -468,6 +529,61 @@ def wake():
         "end",
         ".endc",
     ]
+    return "\n".join(out) + "\n"
+
+
+# the core's power-up on wake with its flops tilted to a write
+
+# flops of the core that power up high: a write (wr) with its select (wsel0, so wden and wlreq
+# rise) to row 5
+POWERUP_HIGH = ["wr", "wsel0", "ra0", "ra2"]
+POWERUP_TILT = "5f"
+POWERUP_WAKE = "3n"
+
+
+def powerup():
+    """The macro wakes from sleep with no clock edge. Capacitors to vddc on the slave latches of a
+    few flops make them power up set, as a core could while reset holds it; no word line may move
+    before ready, and the cells keep their data."""
+    text, _ = sources([Cycle(ce=0, edge=False)], start=1)
+    out = [HEADER, "", "* pins", text, f".param twake={POWERUP_WAKE}", "* checkerboard"]
+    out += initial_state(checkerboard)
+    out += ["", "* core's supply at 0, q at 0"] + preset([0, 0, 0, 0])
+    out += asleep()
+    out += ["", "* flops tilted to power up set"]
+    for flop in POWERUP_HIGH:
+        cell = f"xdut.xseq.xcore.x{flop}"
+        out += [f"ctilt_{flop}_up {cell}.net5 xdut.vddc {POWERUP_TILT}",
+                f"ctilt_{flop}_down {cell}.net2 0 {POWERUP_TILT}"]
+    lines = [f"v(xdut.{kind}{row})" for kind in ("rwl", "wwl") for row in range(ROWS)]
+    out += ["", ".tran {per/40} {twake + per/2} 0 {" + STEP_LIMIT + "} uic",
+            save("v(ready) v(sleep) v(xdut.xseq.core_wr) v(xdut.xseq.core_wlreq)", " ".join(lines), all_cells()), ""]
+    out += control_head()
+    out += ["let vwl = v(ref_vwl)[0]",
+            "meas tran twake when v(sleep)=$&half fall=1",
+            "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
+            "meas tran wr_peak max v(xdut.xseq.core_wr) from=$&twake to=$&ready_at",
+            "meas tran wlreq_peak max v(xdut.xseq.core_wlreq) from=$&twake to=$&ready_at",
+            "let line_peak = 0"]
+    for index, name in enumerate(lines):
+        out += [f"meas tran peak{index} max {name} from=$&twake to=$&ready_at",
+                f"let line_peak = max(line_peak, peak{index})"]
+    out += ["let checks = 0", "let cell_errors = 0"]
+    out += cell_checks(checkerboard)
+    out += ["let ready_ns = (ready_at - twake)*1e9",
+            "let wordline_pct = line_peak/vwl*100",
+            "let wr_pct = wr_peak/(2*half)*100",
+            "let wlreq_pct = wlreq_peak/(2*half)*100",
+            'echo "ready_ns = $&ready_ns"',
+            'echo "wr_pct = $&wr_pct"',
+            'echo "wlreq_pct = $&wlreq_pct"',
+            f"if checks <> {ROWS * COLUMNS}",
+            f'  echo "only $&checks of {ROWS * COLUMNS} cell checks ran"',
+            "else",
+            '  echo "lost_cells = $&cell_errors"',
+            '  echo "wordline_pct = $&wordline_pct"',
+            "end",
+            ".endc"]
     return "\n".join(out) + "\n"
 
 
@@ -614,8 +730,8 @@ def cosim(top):
     return "\n".join(out) + "\n"
 
 
-INCLUDES = {"pattern": pattern, "backtoback": backtoback, "read": read, "wake": wake, "power": power,
-            "sleep": sleep}
+INCLUDES = {"pattern": pattern, "backtoback": backtoback, "read": read, "wake": wake, "powerup": powerup,
+            "power": power, "sleep": sleep}
 
 
 def main(folder="benches", top="cells/linebank.spice"):

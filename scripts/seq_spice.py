@@ -262,7 +262,7 @@ def generate(netlist, cells=None, top=None, order=None, supply="vddl", ground="v
         names, port_of, inputs = build_nets(child, "vdd", "vss")
         ports = list(port_of.values()) + ["vdd", "vss"]
         lines.append(f".subckt {name} " + " ".join(ports))
-        lines += instances(child, subckts, names, inputs, "vdd", "vss", {})
+        lines += instances(child, subckts, names, inputs, "vdd", "vss", {}, port_of=port_of)
         lines.append(".ends")
         lines.append("")
         subckts[name] = ports

@@ -1,12 +1,8 @@
 `timescale 1ns/1ps
 
-`ifndef LINEBANK_TIMING
-`define LINEBANK_TIMING "linebank_timing_tt.svh"
-`endif
-
 module linebank_model_read_tb;
 
-    `include `LINEBANK_TIMING
+    import `LINEBANK_TIMING_PACKAGE::*;
 
     localparam real GAP = 500.0;
     localparam real TIMEOUT = 200.0;
@@ -19,22 +15,7 @@ module linebank_model_read_tb;
     wire  [3:0] q;
     wire        ready;
 
-    linebank_model #(
-        .REQUEST_FAST(REQUEST_FAST), .REQUEST_LOW(REQUEST_LOW),
-        .DECODER_FAST(DECODER_FAST), .DECODER_LOW(DECODER_LOW),
-        .CUTOFF_FAST(CUTOFF_FAST), .CUTOFF_LOW(CUTOFF_LOW),
-        .WORDLINE_FAST(WORDLINE_FAST), .WORDLINE_LOW(WORDLINE_LOW),
-        .BITLINE_FAST(BITLINE_FAST), .BITLINE_LOW(BITLINE_LOW),
-        .SENSE_FAST(SENSE_FAST), .SENSE_LOW(SENSE_LOW),
-        .DUMMY_FAST(DUMMY_FAST), .DUMMY_LOW(DUMMY_LOW),
-        .CHAIN_FAST(CHAIN_FAST), .CHAIN_LOW(CHAIN_LOW),
-        .DRIVER_FAST(DRIVER_FAST), .DRIVER_LOW(DRIVER_LOW),
-        .WRITE_FAST(WRITE_FAST), .WRITE_LOW(WRITE_LOW),
-        .RESTORE_FAST(RESTORE_FAST), .RESTORE_LOW(RESTORE_LOW),
-        .HEADER_WAKE_FAST(HEADER_WAKE_FAST), .HEADER_WAKE_LOW(HEADER_WAKE_LOW),
-        .LINE_WAKE_FAST(LINE_WAKE_FAST), .LINE_WAKE_LOW(LINE_WAKE_LOW),
-        .CORE_WAKE_FAST(CORE_WAKE_FAST), .CORE_WAKE_LOW(CORE_WAKE_LOW)
-    ) dut (.*);
+    linebank dut (.*);
 
     int reports = 0;
 

@@ -121,7 +121,7 @@ module linebank_seq_tb;
 
     always @(posedge clk) begin
         logic take;
-        take = ce === 1'b1 && pgood === 1'b1 && sleep === 1'b0 && rst_n === 1'b1 && !busy;
+        take = ce === 1'b1 && sleep === 1'b0 && rst_n === 1'b1 && cgood === 1'b1 && !busy;
         if (take) begin
             busy = 1'b1;
             ended = 1'b0;
@@ -328,7 +328,8 @@ module linebank_seq_tb;
         sleep = 1'b0;
         ignored_cycles(1, "while the core's supply is off");
         cgood = 1'b1;
-        ignored_cycles(2, "while pgood is low");
+        // ce stays low until ready, by the datasheet's rule
+        repeat (2) cycle(1'b0, 1'b0, 6'd0, 4'd0);
         check(ready === 1'b0, "ready high before pgood");
         pgood = 1'b1;
         #0.1 check(ready === 1'b1, "ready low after wake");

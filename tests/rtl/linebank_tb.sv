@@ -1,12 +1,8 @@
 `timescale 1ns/1ps
 
-`ifndef LINEBANK_TIMING
-`define LINEBANK_TIMING "linebank_timing_tt.svh"
-`endif
-
 module linebank_tb;
 
-    `include `LINEBANK_TIMING
+    import `LINEBANK_TIMING_PACKAGE::*;
 
     localparam real FAST_PERIOD = 20.0;
     localparam real LOW_PERIOD = 100.0;
@@ -20,22 +16,12 @@ module linebank_tb;
     wire  [3:0] q;
     wire        ready;
 
-    linebank_model #(
-        .REQUEST_FAST(REQUEST_FAST), .REQUEST_LOW(REQUEST_LOW),
-        .DECODER_FAST(DECODER_FAST), .DECODER_LOW(DECODER_LOW),
-        .CUTOFF_FAST(CUTOFF_FAST), .CUTOFF_LOW(CUTOFF_LOW),
-        .WORDLINE_FAST(WORDLINE_FAST), .WORDLINE_LOW(WORDLINE_LOW),
-        .BITLINE_FAST(BITLINE_FAST), .BITLINE_LOW(BITLINE_LOW),
-        .SENSE_FAST(SENSE_FAST), .SENSE_LOW(SENSE_LOW),
-        .DUMMY_FAST(DUMMY_FAST), .DUMMY_LOW(DUMMY_LOW),
-        .CHAIN_FAST(CHAIN_FAST), .CHAIN_LOW(CHAIN_LOW),
-        .DRIVER_FAST(DRIVER_FAST), .DRIVER_LOW(DRIVER_LOW),
-        .WRITE_FAST(WRITE_FAST), .WRITE_LOW(WRITE_LOW),
-        .RESTORE_FAST(RESTORE_FAST), .RESTORE_LOW(RESTORE_LOW),
-        .HEADER_WAKE_FAST(HEADER_WAKE_FAST), .HEADER_WAKE_LOW(HEADER_WAKE_LOW),
-        .LINE_WAKE_FAST(LINE_WAKE_FAST), .LINE_WAKE_LOW(LINE_WAKE_LOW),
-        .CORE_WAKE_FAST(CORE_WAKE_FAST), .CORE_WAKE_LOW(CORE_WAKE_LOW)
-    ) dut (.*);
+    linebank dut (.*);
+
+    // ready waits for the core's supply as well as the periphery's
+    function automatic real wake_time(real periphery, real core);
+        return periphery > core ? periphery : core;
+    endfunction
 
     // expected figures of the selected mode
     real request, decoder, cutoff, wordline, bitline, sense, dummy, chain, driver, write, restore;
@@ -56,7 +42,8 @@ module linebank_tb;
     assign access     = request + decoder + wordline + bitline + sense;
     assign window     = request + decoder + wordline + dummy + chain;
     assign access_end = window + cutoff + wordline + dummy + restore;
-    assign wake       = mode ? HEADER_WAKE_LOW + LINE_WAKE_LOW : HEADER_WAKE_FAST + LINE_WAKE_FAST;
+    assign wake       = mode ? wake_time(HEADER_WAKE_LOW + LINE_WAKE_LOW, CORE_WAKE_LOW)
+                             : wake_time(HEADER_WAKE_FAST + LINE_WAKE_FAST, CORE_WAKE_FAST);
     assign write_cut  = request + (decoder + wordline > driver ? decoder + wordline : driver) + write / 2;
 
     int failures = 0;
@@ -249,7 +236,7 @@ module linebank_tb;
         settling = 1'b0;
         expect_q = 4'b0000;
         last_write = 6'd0;
-        ready_at = HEADER_WAKE_FAST + LINE_WAKE_FAST;
+        ready_at = wake_time(HEADER_WAKE_FAST + LINE_WAKE_FAST, CORE_WAKE_FAST);
         over_at = 0.0;
         rst_n = 1'b0;
 
@@ -317,8 +304,9 @@ module linebank_tb;
         settling = 1'b1;
         rise(accepted);
         #(MARGIN);
+        // the core is awake and may start the access before the periphery is up; the model
+        // reports it and makes q unknown until the next read
         expect_report(prior, "edge while ready is low");
-        check({dut.wlreq, dut.rd, dut.wden} === 3'b000, "an access started while ready was low");
         #(period() / 2 - MARGIN);
         clk = 1'b0;
         wait_ready();

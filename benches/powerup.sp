@@ -1,0 +1,23 @@
+linebank power-up of the core on wake: flops tilted to a write, no word line before ready
+.param mode=0
+.param vfast={vdd}
+.param vlow={vdd_low}
+.param vboost={boost}
+.param vcell='mode > 0.5 ? vlow : vfast'
+.param vwlv='mode > 0.5 ? vlow + vboost : vfast'
+.param vpin=vcell
+.param per='mode > 0.5 ? 100n : 20n'
+.param hold=0
+.param tr=100p
+.param rsrc=200
+.param rst_start=1
+
+vsrc_sleep src_sleep 0 pwl(0 {vpin} {twake} {vpin} {twake+tr} 0)
+rsrc_sleep src_sleep sleep {rsrc}
+
+.include $ROOT/cells/column.spice
+.include $ROOT/cells/array.spice
+.include $ROOT/cells/linebank.spice
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/powerup.inc
+.end

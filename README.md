@@ -104,7 +104,7 @@ For comparison, the kit's own SRAM macro RM_IHPSG13_1P_256x8 (2,048 bits) has a 
 | mode | input | Low for fast mode, high for low mode. Changed only while idle. |
 | sleep | input | High keeps the cells and switches the periphery off. Changed only while idle. |
 | rst_n | input | Asynchronous reset, active low. |
-| ready | output | High when the periphery is powered and an access may start. |
+| ready | output | High when the periphery is powered, the sequencer's core is out of reset and idle, and an access may start at the next edge. |
 | vdd, vwl, vddl, vss | supply | Cells and periphery; word-line supply (vdd, or vdd + 0.1 V in low mode); sequencer; ground. |
 
 The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 mode sleep rst_n ready vdd vwl vddl vss`.
@@ -115,12 +115,12 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 |---|---|
 | `cells/` | one subcircuit a block; `column.spice` and `array.spice` are written by `scripts/gen_array.py` |
 | `rtl/linebank_seq.sv` | the sequencer, synthesised by `make seq` onto the kit's cells (`scripts/synth_seq.tcl`, `scripts/seq_spice.py`) into `build/linebank_seq.spice` |
-| `rtl/linebank_model.sv`, `rtl/linebank_analog.sv` | the timed model of the macro: the sequencer's RTL with a model of the analog blocks, whose delays are parameters for each corner and mode (`rtl/linebank_timing_tt.svh` holds typical values) |
+| `rtl/linebank.sv`, `rtl/linebank_analog.sv` | the timed model of the macro, module `linebank`: the sequencer's RTL with a model of the analog blocks, whose delays are parameters for each corner and mode, taken by default from `rtl/linebank_timing_tt.svh` or from the corner named by `-DLINEBANK_CORNER`; each corner's file is written by `scripts/model_bench.py` and names its run |
 | `scripts/model_bench.py`, `benches/model/` | the model's parameters from block simulations at each corner, the model's read and the macro's transistor read (benches `model` and `model_blocks`) |
-| `scripts/logic_bench.sh`, `tests/rtl/` | the sequencer's reset test and the self-checking bench of the timed model in Icarus (bench `logic`) |
+| `scripts/logic_bench.sh`, `tests/rtl/` | the sequencer's reset test, the self-checking bench of the timed model and the model's reset from time zero, in Icarus (bench `logic`) |
 | `flow/`, `scripts/flow_bench.sh` | the sequencer through the stock OpenROAD flow at the kit's slow and fast libraries (bench `flow`, `make flow`) |
 | `scripts/datasheet.py` | the datasheet's results and curves (`make datasheet`, `make datasheet-runs`) |
-| `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block |
+| `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block; `wake.sp` clocks its accesses from ready, `powerup.sp` wakes a core tilted to power up in a write, `corewake.sp` wakes the sequencer alone with mismatch (`scripts/stimulus.py` writes the pins' sources) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts and the generated checks, and the sequencer's Icarus testbenches |
 | `scripts/draw_column.py`, `scripts/plot_column.py` | the column's layout (`make layout`, into `build/gds/`) and its picture `doc/column.png` (`make plot`) |
