@@ -174,7 +174,7 @@ The failing cases are the review's own runs, as it reports them.
    * - M2
      - ready rose before the core could load an address: the same early read loaded row 0 instead of row 15, 2 wrong bits.
      - serious
-     - ready also waits for ``alive``, a latch in the core that is open with rst_n low as its data while the core is held clear, and takes rst_n's 1 once the core is out of reset and idle. pgood, which rises last on wake, is no longer part of the core's accept term, so an edge right after ready does not race it to the registers' inputs; ce must be low until ready by the datasheet's rule, and an edge with ce high after the core is awake but before ready starts an access, which the timed model reports as a misuse.
+     - ready also waits for ``alive``, a latch in the core that is open while the core is held clear or idle, with the select registers' clears as its data, so it rises once the core is out of reset and the release has reached those registers. pgood, which rises last on wake, is no longer part of the core's accept term, so an edge right after ready does not race it to the registers' inputs; ce must be low until ready by the datasheet's rule, and an edge with ce high after the core is awake but before ready starts an access, which the timed model reports as a misuse.
      - As M1; the first access is a read of row 15 at the first edge after ready, and the write to row 6 shows an address that did not load.
    * - M3
      - Only wsel was held low while the core woke; wlreq, rd, wden, wr, ra, rsel and dr were not, and a core that powered up with wr high would pulse a write word line.

@@ -104,3 +104,8 @@ First edge after ready ignored
 ------------------------------
 
 With ready waiting for the core's ``alive`` latch and the wake bench clocking its first read at the first edge after ready, that read was ignored at ss, -20 C in both modes (``signoff sim`` of bench wake at 1.08 V and at 0.72 V): q kept its preset ones, 2 wrong bits, while the write and read that followed were right. pgood rises last, 2.8 ns after sleep falls in fast mode and 15.0 ns after it in low mode, and the core's accept term held pgood, so pgood's rise reached ``alive`` and ready through a latch and two gates, faster than it reached the select registers' inputs through accept and their enable muxes, and the edge 0.18 ns after ready found those inputs unsettled. The core-wake bench, whose pgood rises 1 ns after sleep, wakes with the reset release last, which ``alive`` takes as its data, and its read was right (``signoff sim`` at ss_cold, 0.72 V). pgood is now left out of accept: ce must be low until ready by the datasheet's rule, and ready still waits for pgood.
+
+First edge after ready ignored with mismatch
+--------------------------------------------
+
+In the CI run of commit ca8b78c the core-wake bench's read at the first edge after ready never started in 5 of its 60 mismatch samples (ss_cold samples 6, 17 and 18, sf_cold samples 6 and 17, 0.72 V), although every nominal wake bench passed. In that bench pgood rises 1 ns after sleep and the core wakes last, and ``alive`` took the core's reset as its data: it could rise, and ready with it, before the same release had passed the gates that make the select registers' clears, so the edge 0.17 to 0.27 ns after ready could fall inside those registers' recovery time. ``alive`` now takes the select registers' own clears as its data, which equal the reset whenever its gate is open, and ready rose about 1 ns later in those samples; all 60 samples then read right and ended (``signoff sim`` of bench corewake at ss_cold and sf_cold, 30 samples each, after that commit).

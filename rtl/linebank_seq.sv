@@ -177,14 +177,15 @@ module linebank_seq_core (
 
     // alive: set once the core is out of reset with its accept path idle, and held
     // through every access; reset opens the gate with rst_n low as its data, as for q.
-    // Its data is the reset, the last of the core's inputs to settle on wake, so the
-    // registers' inputs have settled when it rises.
+    // Its data is the select registers' own clears, which equal rst_n whenever the gate is
+    // open, so it rises only after the reset, the last of the core's inputs to settle on wake,
+    // has reached those registers.
     always_comb
         alive_gate = idle | ~rst_n;
 
     always_latch begin
         if (alive_gate)
-            alive = rst_n;
+            alive = write_clear_n & read_clear_n;
     end
 
 endmodule

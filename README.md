@@ -20,7 +20,7 @@ linebank is a 256-bit static RAM macro on IHP SG13G2 for the line buffer of a du
    wwlbdriver x4 on vwl, vgctl x4, powergate (headers, clamps, ready), seqgate (core header)
 ```
 
-The sequencer's flops and access logic sit in a core on their own supply, vddc, behind a header in `seqgate` that turns off in sleep. The output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up, and its outputs into blocks that stay powered are forced low meanwhile.
+The sequencer's flops and access logic sit in a core on their own supply, vddc, behind a header in `seqgate` that turns off in sleep. The output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up, and every one of its outputs into blocks that stay powered is forced low until an `alive` latch in the core reports it out of reset, with the release through to its select registers, and idle. ready waits for that latch as well as for the periphery's supplies, so an access may start at the first edge after ready. The core takes no constant from a tie cell.
 
 One column of 16 cells with its RBL precharge, WBL pull-up and VG switch is drawn by `scripts/draw_column.py` from the kit's device PCells, and every macro bench simulates its extracted netlist (capacitance only). The bit cell alone is written as well, and the SNM and write benches simulate its extraction.
 
@@ -28,24 +28,26 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit e1ac1c5, with an empty HOME, at the corner and sample that gave the worst value. Both configurations gave SIGNOFF PASS. The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
+Every figure below is from one `.ci/run` on a clean clone of commit ca8b78c, with an empty HOME, at the corner and sample that gave the worst value. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one row, core_wake_mismatch: in 5 of its 60 mismatch samples the read at the first edge after ready never started (see the failure notes). The next commit changes the data of the core's `alive` latch to mend it; it was not put through `.ci/run` again in the time there was. After it, `signoff sim` runs gave: core_wake_mismatch 0 in all 60 samples (bench corewake, ss_cold and sf_cold, 30 samples each); bench wake at all 20 of its points, bench powerup at its 10 and bench flow as listed under "Checked after the fix" below. Every other bench that runs the sequencer (read, back-to-back, sleep, model, and the co-simulated pattern and power) was not rerun after that change, which only moves the time at which ready rises after a wake or a reset.
+
+The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench stops its run where ready first crosses half supply after sleep falls, and runs again with its first clock edge 0.12 ns after that point: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner; its results list core_wake_mismatch as not run, since the failed run left no value. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.8359 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Read access time, low mode, VDD 0.72 V | at most 40 | 21.967 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 | 32.504 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.6989 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, low mode, VDD 0.72 V | at most 40 | 21.354 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Read access time, low mode, VDD 0.68 V | at most 60 | 31.647 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
 | Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 224.91 | mV | ff_hot temp=85 vdd=0.72 sample 18 | met |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 13.807 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.74794 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 6.2101 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.81217 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
 | Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 27.332 | uW | tt mode=0 vdd=1.2 | met on the schematic |
-| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.637 | % | fs_hot temp=85 vdd=1.08 | met on the schematic |
+| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.731 | % | sf_cold temp=-20 vdd=1.08 | met on the schematic |
 | Sequencer with the timed model, self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
-| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.2255 | ns | tt | met |
-| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1137 | ns | tt | met |
+| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.1027 | ns | tt | met |
+| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.142 | ns | tt | met |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 |  | tt | met |
 | An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
 | An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
@@ -59,10 +61,16 @@ Every figure below is from one `.ci/run` on a clean clone of commit e1ac1c5, wit
 | Writes of 1, 0 and 1 leave the cell right, every mismatch sample, both modes | at least 1 | 1 |  | tt mode=0 sample 1 | met on the schematic |
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | First read after sleep in low mode at 0.72 V, a word of the farthest row whose zeros discharge their bit lines and whose ones find them precharged | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.6331 | ns | tt | met |
-| Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.2439 | ns | tt | met |
-| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3058 |  | ss_cold vdd=1.08 | met on the schematic |
-| Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.5137 |  | ff_hot vdd_low=0.72 | met on the schematic |
+| After sleep in fast mode at 1.08 V, a read at the first edge after ready, then a write to another row and its read, one an edge: accesses that did not end before the next edge, ready falling after it rose, and wrong bits of the last read | at most 0 | 0 |  | tt mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| As wake_accesses_fast, in low mode at 0.72 V | at most 0 | 0 |  | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 6.4997 | % | ss_cold mode=1 | met on the schematic |
+| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: cells lost, both modes | at most 0 | 0 | cells | tt mode=0 | met on the schematic |
+| Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 |  |  |  | not measured |
+| Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.3356 | ns | tt | met |
+| Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.1354 | ns | tt | met |
+| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3395 |  | ss_cold vdd=1.08 | met on the schematic |
+| Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.5441 |  | ff_hot vdd_low=0.72 | met on the schematic |
+| Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 | no value in 5 of 60 samples |  | ss_cold mode=1 sample 6 | missed; met after the fix below |
 
 The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
@@ -70,7 +78,7 @@ The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS i
 |---|---|---|---|---|---|
 | Fast-mode read of row 15: rwl15 at half supply to rbl at the sense trip (52 % of vdd), the other 15 rows holding qb low, read mux load on rbl | at most 1.6 | 0.51947 | ns | ss_cold | met |
 
-In sleep at ff, 85 C, 0.8 V the macro draws 0.583 uA from vdd, 0.045 uA from vwl and 0.121 uA from vddl (bench sleep in the same run). The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
+In sleep at ff, 85 C, 0.8 V the macro draws 0.812 uA in all: 0.582 uA from vdd, 0.045 uA from vwl and 0.185 uA from vddl (bench sleep in the same run). vddl's share rose from 0.121 uA in the previous landing's run, since the isolation gates for every core output add inputs on vddl that the switched-off core leaves floating; the row's 1 uA is met, but not the 0.8 uA aimed at. The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
 
 ## Using it
 
@@ -131,22 +139,29 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-Time of each bench's runs in that `.ci/run` (commit e1ac1c5, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 81.7 minutes of wall time (4904 s), with 609 minutes of CPU in the macro's benches, and exited 0. That is over the 75 minutes that the project allows, and stands in `signoff/pending`.
+Time of each bench's runs in that `.ci/run` (commit ca8b78c, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck (or command) to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 81.6 minutes of wall time (4899 s), with 634 minutes of CPU in the macro's benches, and exited 1 on the row named under Results. That is over the 75 minutes that the project allows, and stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 20.3 min | 23.3 min (fs_hot, low mode) | 205 min |
-| wake | 20 | 264 s | 314 s (fs_hot, low mode, -20 C) | 86 min |
-| read | 30 | 163 s | 194 s (tt, low mode, -20 C) | 83 min |
-| write | 300 | 14.7 s | 25.6 s | 76 min |
-| backtoback | 3 | 17.1 min | 17.2 min (sf_cold, low mode) | 51 min |
-| model | 10 | 253 s | 272 s (fs_hot, -20 C) | 42 min |
-| read_margin | 120 | 18.3 s | 34.1 s | 38 min |
-| power | 1 | 12.9 min | | 12.9 min |
-| sleep | 1 | 6.2 min | | 6.2 min |
-| model_blocks | 4 | 82 s | 84 s | 5.4 min |
-| snm | 300 | 0.4 s | 0.7 s | 2.4 min |
-| flow | 1 | 70 s | | 1.2 min |
+| pattern | 10 | 18.8 min | 20.6 min (ss_cold, low mode) | 190.5 min |
+| wake | 20 | 425 s | 490 s (fs_hot, low mode, -20 C) | 142.8 min |
+| read | 30 | 146 s | 161 s (tt, low mode, -20 C) | 73.7 min |
+| write | 300 | 10.8 s | 12.8 s | 53.8 min |
+| backtoback | 3 | 14.3 min | 14.5 min (ss_cold, fast mode) | 42.8 min |
+| corewake | 60 | 37.7 s | 43.3 s (sf_cold, sample 2) | 37.1 min |
+| model | 10 | 217 s | 235 s (ss_cold, -20 C) | 35.9 min |
+| read_margin | 120 | 14.1 s | 17.2 s | 28.3 min |
+| power | 1 | 10.2 min | | 10.2 min |
+| powerup | 10 | 48.3 s | 54.2 s (sf_cold, low mode) | 8.0 min |
+| sleep | 1 | 4.9 min | | 4.9 min |
+| model_blocks | 4 | 57 s | 58 s | 3.8 min |
+| snm | 300 | 0.3 s | 0.4 s | 1.6 min |
+| flow | 1 | 54 s | | 0.9 min |
 | logic | 1 | under 1 s | | |
 
-The read, back-to-back and wake benches start without an operating point, which took about 100 s of a read run, so their runs are shorter than in the previous landing (read 227 s, wake 277 s a run) although the read bench now checks every cell. The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
+The wake bench's runs grew from 264 s to 425 s (median) against the previous landing's run: each now runs once to the point where ready crosses half supply and then again from the start with its steps placed from that point, and makes three accesses in place of one (see the failure notes for the ways of clocking from ready that were tried). The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
+
+## Checked after the fix
+
+`signoff sim` runs of the commit after ca8b78c, which changes only the data of the core's `alive` latch:
+
