@@ -28,7 +28,7 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit ca8b78c, with an empty HOME, at the corner and sample that gave the worst value. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one row, core_wake_mismatch: in 5 of its 60 mismatch samples the read at the first edge after ready never started (see the failure notes). The next commit changes the data of the core's `alive` latch to mend it; it was not put through `.ci/run` again in the time there was. After it, `signoff sim` runs gave: core_wake_mismatch 0 in all 60 samples (bench corewake, ss_cold and sf_cold, 30 samples each); bench wake at all 20 of its points, bench powerup at its 10 and bench flow as listed under "Checked after the fix" below. Every other bench that runs the sequencer (read, back-to-back, sleep, model, and the co-simulated pattern and power) was not rerun after that change, which only moves the time at which ready rises after a wake or a reset.
+Every figure below is from one `.ci/run` on a clean clone of commit ca8b78c, with an empty HOME, at the corner and sample that gave the worst value. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one row, core_wake_mismatch: in 5 of its 60 mismatch samples the read at the first edge after ready never started (see the failure notes). The next commit changes the data of the core's `alive` latch to mend it; it was not put through `.ci/run` again in the time there was. After it, `signoff sim` runs gave: core_wake_mismatch 0 in all 60 samples (bench corewake, ss_cold and sf_cold, 30 samples each); bench wake at all 20 of its points, bench powerup at its 10, bench flow, one read and the logic bench, as listed under "Checked after the fix" below. Every other bench that runs the sequencer (read, back-to-back, sleep, model, and the co-simulated pattern and power) was not rerun after that change, which only moves the time at which ready rises after a wake or a reset.
 
 The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench stops its run where ready first crosses half supply after sleep falls, and runs again with its first clock edge 0.12 ns after that point: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner; its results list core_wake_mismatch as not run, since the failed run left no value. Items still open are listed in `signoff/pending`.
 
@@ -165,3 +165,12 @@ The wake bench's runs grew from 264 s to 425 s (median) against the previous lan
 
 `signoff sim` runs of the commit after ca8b78c, which changes only the data of the core's `alive` latch:
 
+
+| Bench | Points | Rows and worst figure | Status |
+|---|---|---|---|
+| corewake | 60 (ss_cold and sf_cold, low mode, 30 samples each) | core_wake_mismatch 0 in every sample | met |
+| wake | 20 (every corner, both modes, -20 and 85 C) | wake 6.46 ns (ss_cold, fast mode, -20 C); wake_low_retention 0 cells; wake_low_first_read 0 bits; wake_accesses_fast and wake_accesses_low 0 | met on the schematic |
+| powerup | 10 (every corner, both modes) | wake_powerup_wordline 6.497 % (ss_cold, low mode); wake_powerup_cells 0 | met on the schematic |
+| flow | 1 | flow_setup 0.0862 ns, flow_hold 0.1418 ns, flow_violations 0, routed_address_skew_slow 0.3872 ns, routed_address_skew_fast 0.1475 ns | met |
+| read | 1 (ss_cold, low mode, 0.72 V, -20 C) | read_low 21.357 ns (21.354 ns in the CI run) | met on the schematic |
+| logic (`sh scripts/logic_bench.sh`) | | unknown_outputs 0, failures 0 | met |
