@@ -81,10 +81,11 @@ def preset(q_values):
     return out
 
 
-def control_head():
+def control_head(run=("run",)):
+    """The control section's start: the lines that run the transient, then the references."""
     return [
         ".control",
-        "run",
+        *run,
         "let per = v(ref_per)[0]",
         "let hold = v(ref_hold)[0]",
         "let half = v(ref_half)[0]",
@@ -443,7 +444,7 @@ def wake():
     sleeping = [Cycle(ce=1, we=1, address=0b111111, data=0b0000) for _ in range(SLEEP_PERIODS)]
     first = accesses[0]
     before = sleeping + [Cycle(ce=1, we=first.we, address=first.address, edge=False)]
-    text, line, _ = ready_sources(before, accesses)
+    text, line = ready_sources(before, accesses)
     wake_edge = line.edges[-1]
     out = [HEADER, "", f".param twake='{wake_edge[0]}*per + {wake_edge[1]}*hold'",
            f".param tstop='twake + {READY_BUDGET + len(accesses)}*per'", "", "* pins", text]
@@ -458,7 +459,7 @@ def wake():
     out += ["", ".tran {per/40} {tstop} 0 {" + STEP_LIMIT + "} uic",
             save("v(sleep) v(clk) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden) v(ref_twake) v(ref_tstop)",
                  " ".join(f"v({n})" for n in watched), all_cells()), ""]
-    out += [".control"] + ready_control() + control_head()[2:]
+    out += control_head(ready_control())
     out += ["let twake = v(ref_twake)[0]", "let tstop = v(ref_tstop)[0]",
             "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",
             "let charged = 0", "let preset = 0"]

@@ -95,8 +95,7 @@ def ready_sources(before, after, start=1):
     (ready_control), sets ready_stop to that point, and runs again from the start; each later edge
     and input change is a 100 ps ramp at a multiple of half a period from it, so the first access
     sits at the earliest edge that the datasheet allows whatever the corner. After the last access
-    ce falls. Returns the sources, the timeline of the cycles before ready, and the steps for
-    ready_control."""
+    ce falls. Returns the sources and the timeline of the cycles before ready."""
     text, line = sources(before, start)
 
     # Each pin is its PWL source in series with a pulse source for each of its steps, timed from
@@ -125,7 +124,7 @@ def ready_sources(before, after, start=1):
         if pin == "ce" and state["ce"]:
             changes[pin].append((f"next{len(after) - 1}", -1))
 
-    out, steps = [".param ready_stop=1"], []
+    out = [".param ready_stop=1"]
     for pin_line in text.splitlines():
         if not pin_line.startswith("vsrc_"):
             out.append(pin_line)
@@ -141,8 +140,7 @@ def ready_sources(before, after, start=1):
             source = f"vstep_{pin}_{step}"
             level = "vpin" if sign > 0 else "-vpin"
             out.append(f"{source} {node} src_{pin}_{index - 1} pulse(0 {{{level}}} {{{times[step]}}} 100p 100p 1 2)")
-            steps.append(source)
-    return "\n".join(out) + "\n", line, steps
+    return "\n".join(out) + "\n", line
 
 
 def ready_control():

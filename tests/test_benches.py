@@ -284,7 +284,7 @@ def test_wake_steps_follow_ready_with_one_rise_fall_and_input_change_an_access()
     from stimulus import ready_control, ready_sources
     accesses = benches.wake_accesses()
     before = [Cycle(ce=1, we=1, address=0b111111), Cycle(ce=1, we=0, address=accesses[0].address, edge=False)]
-    text, _, steps = ready_sources(before, accesses)
+    text, _ = ready_sources(before, accesses)
     lines = text.splitlines()
     assert lines[0] == ".param ready_stop=1"
     # the clock: its fixed source, then a rise and a fall an access, in series, ending at src_clk
@@ -296,7 +296,6 @@ def test_wake_steps_follow_ready_with_one_rise_fall_and_input_change_an_access()
     assert [line.split()[0] for line in lines if line.startswith("vstep_ce_")] == ["vstep_ce_next2"]
     assert any(line.startswith("vstep_we_next0 ") and "{vpin} {ready_stop + 0.12n + 0*per + per/2 + 1n}" in line
                for line in lines)
-    assert steps == [line.split()[0] for line in lines if line.startswith("vstep_")]
 
     control = ready_control()
     assert control[2] == "stop when time > $&ready_twake when v(ready) > $&ready_half"
