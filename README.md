@@ -28,26 +28,26 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit ca8b78c, with an empty HOME, at the corner and sample that gave the worst value. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one row, core_wake_mismatch: in 5 of its 60 mismatch samples the read at the first edge after ready never started (see the failure notes). The next commit changes the data of the core's `alive` latch to mend it; it was not put through `.ci/run` again in the time there was. After it, `signoff sim` runs gave: core_wake_mismatch 0 in all 60 samples (bench corewake, ss_cold and sf_cold, 30 samples each); bench wake at all 20 of its points, bench powerup at its 10, bench flow, one read and the logic bench, as listed under "Checked after the fix" below. Every other bench that runs the sequencer (read, back-to-back, sleep, model, and the co-simulated pattern and power) was not rerun after that change, which only moves the time at which ready rises after a wake or a reset.
+Every figure below is from one `.ci/run` on a clean clone of commit 836aea3, with an empty HOME, at the corner and sample that gave the worst value. Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0.
 
-The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench stops its run where ready first crosses half supply after sleep falls, and runs again with its first clock edge 0.12 ns after that point: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner; its results list core_wake_mismatch as not run, since the failed run left no value. Items still open are listed in `signoff/pending`.
+The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench stops its run where ready first crosses half supply after sleep falls, and runs again with its first clock edge 0.12 ns after that point: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.6989 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Read access time, low mode, VDD 0.72 V | at most 40 | 21.354 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 | 31.647 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.6984 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, low mode, VDD 0.72 V | at most 40 | 21.357 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Read access time, low mode, VDD 0.68 V | at most 60 | 31.649 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
 | Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 224.91 | mV | ff_hot temp=85 vdd=0.72 sample 18 | met |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 6.2101 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.81217 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 6.4635 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.81216 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
 | Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 27.332 | uW | tt mode=0 vdd=1.2 | met on the schematic |
 | Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.731 | % | sf_cold temp=-20 vdd=1.08 | met on the schematic |
 | Sequencer with the timed model, self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
-| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.1027 | ns | tt | met |
-| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.142 | ns | tt | met |
+| Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0862 | ns | tt | met |
+| Sequencer after the stock flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1418 | ns | tt | met |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 |  | tt | met |
 | An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
 | An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
@@ -63,14 +63,13 @@ The macro's benches simulate the drawn column's extracted netlist (capacitance o
 | First read after sleep in low mode at 0.72 V, a word of the farthest row whose zeros discharge their bit lines and whose ones find them precharged | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | After sleep in fast mode at 1.08 V, a read at the first edge after ready, then a write to another row and its read, one an edge: accesses that did not end before the next edge, ready falling after it rose, and wrong bits of the last read | at most 0 | 0 |  | tt mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | As wake_accesses_fast, in low mode at 0.72 V | at most 0 | 0 |  | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 6.4997 | % | ss_cold mode=1 | met on the schematic |
+| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 6.4972 | % | ss_cold mode=1 | met on the schematic |
 | Wake with the core's flops tilted to power up in a write to row 5, no clock edge: cells lost, both modes | at most 0 | 0 | cells | tt mode=0 | met on the schematic |
-| Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 |  |  |  | not measured |
-| Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.3356 | ns | tt | met |
-| Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.1354 | ns | tt | met |
-| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3395 |  | ss_cold vdd=1.08 | met on the schematic |
+| Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 | 0 |  | ss_cold mode=1 sample 1 | met on the schematic |
+| Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.3872 | ns | tt | met |
+| Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.1475 | ns | tt | met |
+| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3399 |  | ss_cold vdd=1.08 | met on the schematic |
 | Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.5441 |  | ff_hot vdd_low=0.72 | met on the schematic |
-| Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 | no value in 5 of 60 samples |  | ss_cold mode=1 sample 6 | missed; met after the fix below |
 
 The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
@@ -139,38 +138,24 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-Time of each bench's runs in that `.ci/run` (commit ca8b78c, clean clone, empty HOME, 8 cores, one ngspice thread a run), from each run's deck (or command) to the last line of its log. A run uses one core, so this is its CPU time. The whole of `.ci/run` took 81.6 minutes of wall time (4899 s), with 634 minutes of CPU in the macro's benches, and exited 1 on the row named under Results. That is over the 75 minutes that the project allows, and stands in `signoff/pending`.
+CPU time of each bench's runs in that `.ci/run` (commit 836aea3, clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran; the model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The sign-off runs took 581 minutes of CPU in all. The whole of `.ci/run` took 90.3 minutes of wall time (5419 s) and 595 minutes of CPU (user and system); for about 40 of those minutes the same machine also ran other simulations, so the wall time is longer than the run alone would take. It is over the 75 minutes that the project allows, and stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 18.8 min | 20.6 min (ss_cold, low mode) | 190.5 min |
-| wake | 20 | 425 s | 490 s (fs_hot, low mode, -20 C) | 142.8 min |
-| read | 30 | 146 s | 161 s (tt, low mode, -20 C) | 73.7 min |
-| write | 300 | 10.8 s | 12.8 s | 53.8 min |
-| backtoback | 3 | 14.3 min | 14.5 min (ss_cold, fast mode) | 42.8 min |
-| corewake | 60 | 37.7 s | 43.3 s (sf_cold, sample 2) | 37.1 min |
-| model | 10 | 217 s | 235 s (ss_cold, -20 C) | 35.9 min |
-| read_margin | 120 | 14.1 s | 17.2 s | 28.3 min |
-| power | 1 | 10.2 min | | 10.2 min |
-| powerup | 10 | 48.3 s | 54.2 s (sf_cold, low mode) | 8.0 min |
-| sleep | 1 | 4.9 min | | 4.9 min |
-| model_blocks | 4 | 57 s | 58 s | 3.8 min |
-| snm | 300 | 0.3 s | 0.4 s | 1.6 min |
-| flow | 1 | 54 s | | 0.9 min |
+| pattern | 10 | 17.2 min | 19.3 min (fs_hot, low mode) | 176.9 min |
+| wake | 20 | 398 s | 441 s (tt, low mode, -20 C) | 133.4 min |
+| read | 30 | 140 s | 156 s (sf_cold, low mode, 0.72 V, -20 C) | 70.1 min |
+| write | 300 | 8.7 s | 11.2 s | 43.3 min |
+| backtoback | 3 | 13.1 min | 13.4 min (ss_cold, fast mode) | 39.6 min |
+| model | 10 | 208 s | 224 s (fs_hot, -20 C) | 34.8 min |
+| corewake | 60 | 32.0 s | 39.1 s (sf_cold, sample 4) | 32.7 min |
+| read_margin | 120 | 10.8 s | 14.6 s | 21.7 min |
+| power | 1 | 9.8 min | | 9.8 min |
+| powerup | 10 | 44.4 s | 52.0 s (ss_cold, low mode) | 7.5 min |
+| sleep | 1 | 4.5 min | | 4.5 min |
+| model_blocks | 4 | 63 s | 65 s | 4.2 min |
+| snm | 300 | 0.3 s | 0.6 s | 1.7 min |
+| flow | 1 | 58 s | | 1.0 min |
 | logic | 1 | under 1 s | | |
 
-The wake bench's runs grew from 264 s to 425 s (median) against the previous landing's run: each now runs once to the point where ready crosses half supply and then again from the start with its steps placed from that point, and makes three accesses in place of one (see the failure notes for the ways of clocking from ready that were tried). The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
-
-## Checked after the fix
-
-`signoff sim` runs of the commit after ca8b78c, which changes only the data of the core's `alive` latch:
-
-
-| Bench | Points | Rows and worst figure | Status |
-|---|---|---|---|
-| corewake | 60 (ss_cold and sf_cold, low mode, 30 samples each) | core_wake_mismatch 0 in every sample | met |
-| wake | 20 (every corner, both modes, -20 and 85 C) | wake 6.46 ns (ss_cold, fast mode, -20 C); wake_low_retention 0 cells; wake_low_first_read 0 bits; wake_accesses_fast and wake_accesses_low 0 | met on the schematic |
-| powerup | 10 (every corner, both modes) | wake_powerup_wordline 6.497 % (ss_cold, low mode); wake_powerup_cells 0 | met on the schematic |
-| flow | 1 | flow_setup 0.0862 ns, flow_hold 0.1418 ns, flow_violations 0, routed_address_skew_slow 0.3872 ns, routed_address_skew_fast 0.1475 ns | met |
-| read | 1 (ss_cold, low mode, 0.72 V, -20 C) | read_low 21.357 ns (21.354 ns in the CI run) | met on the schematic |
-| logic (`sh scripts/logic_bench.sh`) | | unknown_outputs 0, failures 0 | met |
+The wake bench's runs run once to the point where ready crosses half supply and then again from the start with their steps placed from that point, and make three accesses (see the failure notes for the ways of clocking from ready that were tried). The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
