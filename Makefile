@@ -8,7 +8,7 @@ SEQ_PORTS = clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 sleep rst_n done dwl pgood c
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all seq cosim layout rules plot crossings generated logic test clean
+.PHONY: all seq cosim layout rules plot crossings generated floorplan logic test clean
 
 all: seq cosim layout
 
@@ -43,6 +43,7 @@ crossings: all
 # fails where the committed ones differ
 generated:
 	$(PYTHON) scripts/gen_array.py cells
+	$(PYTHON) scripts/floorplan.py
 	$(PYTHON) scripts/gen_benches.py benches
 
 # abc hangs where TERM is unset or dumb and where TMPDIR is a long path
@@ -88,6 +89,10 @@ $(VENV)/matplotlib.stamp:
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q matplotlib
 	touch $@
+
+# doc/floorplan.png, committed, with the generated files of the floorplan
+floorplan: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python scripts/floorplan.py --plot
 
 datasheet: $(VENV)/matplotlib.stamp
 	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the run in DATASHEET_RUN" >&2; exit 2; }

@@ -40,18 +40,17 @@ vsrc_sleep src_sleep 0 pwl(0 {vsup} {twake} {vsup} {twake+tr} 0)
 rsrc_sleep src_sleep sleep {rsrc}
 
 * clock from ready
-.param ready_stop=1
-* each pin is a fixed source in series with pulse sources timed from ready_stop, 1 s until the
-* control lines set it to the first point where ready has crossed half supply after twake and run
-* again: the clock rises 0.12 ns after that point and falls half a period later, and ce falls 1 ns
-* after that, each a 100 ps ramp (scripts/stimulus.py does the same for the wake bench). The read
-* is of a=111101, row 15, word 1, so an address that did not load shows.
+* each pin is a fixed source in series with voltage-controlled steps: the clock rises 0.12 ns
+* after the first time point past twake at which ready is above half supply and falls half a
+* period later, and ce falls 1 ns after that, each a 100 ps ramp (scripts/stimulus.py does the
+* same for the wake bench). The read is of a=111101, row 15, word 1, so an address that did not
+* load shows.
 vsrc_clk src_clk_0 0 0
-vstep_clk_rise0 src_clk_1 src_clk_0 pulse(0 {vsup} {ready_stop + 0.12n} 100p 100p 1 2)
-vstep_clk_fall0 src_clk src_clk_1 pulse(0 {-vsup} {ready_stop + 0.12n + per/2} 100p 100p 1 2)
+estep_clk_rise0 src_clk_1 src_clk_0 step_rise0 0 {vsup}
+estep_clk_fall0 src_clk src_clk_1 step_fall0 0 {-vsup}
 rsrc_clk src_clk clk {rsrc}
 vsrc_ce src_ce_0 0 {vsup}
-vstep_ce_next0 src_ce src_ce_0 pulse(0 {-vsup} {ready_stop + 0.12n + per/2 + 1n} 100p 100p 1 2)
+estep_ce_next0 src_ce src_ce_0 step_next0 0 {-vsup}
 rsrc_ce src_ce ce {rsrc}
 rsrc_we 0 we {rsrc}
 rsrc_a0 src_high a0 {rsrc}
@@ -60,6 +59,25 @@ rsrc_a3 src_high a3 {rsrc}
 rsrc_a4 src_high a4 {rsrc}
 rsrc_d1 0 d1 {rsrc}
 rsrc_d2 0 d2 {rsrc}
+
+* steps from ready, each its delay after the crossing; the input bridge and the latch take 3 ps,
+* which the buffers leave out
+vready_arm ready_arm 0 pwl(0 0 {twake} 0 {twake+10p} {vsup})
+aready_arm [ready_arm] [d_ready_arm] ready_bridge
+aready [ready] [d_ready] ready_bridge
+aready_latch d_ready_arm d_ready null null d_ready_go null ready_latch
+aready_delay_rise0 d_ready_go d_step_rise0 ready_delay_rise0
+aready_step_rise0 [d_step_rise0] [step_rise0] ready_step
+aready_delay_fall0 d_ready_go d_step_fall0 ready_delay_fall0
+aready_step_fall0 [d_step_fall0] [step_fall0] ready_step
+aready_delay_next0 d_ready_go d_step_next0 ready_delay_next0
+aready_step_next0 [d_step_next0] [step_next0] ready_step
+.model ready_delay_rise0 d_buffer(rise_delay={0.12n - 3p} fall_delay=1n)
+.model ready_delay_fall0 d_buffer(rise_delay={0.12n + per/2 - 3p} fall_delay=1n)
+.model ready_delay_next0 d_buffer(rise_delay={0.12n + per/2 + 1n - 3p} fall_delay=1n)
+.model ready_bridge adc_bridge(in_low={vsup/2} in_high={vsup/2} rise_delay=1p fall_delay=1p)
+.model ready_latch d_dff(clk_delay=1p rise_delay=1p)
+.model ready_step dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p)
 
 * sense outputs, ones
 vsrc_dout src_dout 0 {vsup}
@@ -178,15 +196,6 @@ spreset_seqgate_vddc_low xseqgate.vddc_low preset_high preset_on 0 preset_switch
 .tran {per/40} {tstop} 0 {0.5n} uic
 
 .control
-save v(ready)
-let ready_twake = @vref_twake[dc]
-let ready_half = @vref_half[dc]
-stop when time > $&ready_twake when v(ready) > $&ready_half
-run
-let ready_stop = time[length(time) - 1]
-alterparam ready_stop = $&ready_stop
-delete all
-reset
 save v(ref_half) v(ref_per) v(ref_twake) v(ref_tstop) v(sleep) v(ready) v(clk)
 save v(ra0) v(ra1) v(ra2) v(ra3) v(rsel1) v(wr) v(rd)
 run

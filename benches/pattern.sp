@@ -17,6 +17,7 @@ rsrc_sleep src_sleep sleep {rsrc}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
+.include $ROOT/cells/wires.spice
 .include $ROOT/benches/linebank_cosim.inc
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/pattern.inc

@@ -17,6 +17,7 @@ rsrc_sleep src_sleep sleep {rsrc}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
+.include $ROOT/cells/wires.spice
 .include $ROOT/cells/linebank.spice
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/powerup.inc

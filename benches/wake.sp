@@ -21,6 +21,7 @@ vref_tstop ref_tstop 0 {tstop}
 
 .include $ROOT/cells/column.spice
 .include $ROOT/cells/array.spice
+.include $ROOT/cells/wires.spice
 .include $ROOT/cells/linebank.spice
 .include $ROOT/benches/macro.inc
 .end

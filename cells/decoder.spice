@@ -220,4 +220,15 @@ XMNX15B x15_s1 low3 x15_s2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMNX15C x15_s2 high3 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMPX15 x15 x15_n vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMNX15 x15 x15_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* wire along the rows, from the floorplan
+cwire_low0 low0 vss 9.54f
+cwire_low1 low1 vss 10.46f
+cwire_low2 low2 vss 11.37f
+cwire_low3 low3 vss 12.29f
+cwire_high0 high0 vss 4.31f
+cwire_high1 high1 vss 7.14f
+cwire_high2 high2 vss 10.57f
+cwire_high3 high3 vss 13.40f
+cwire_en_b en_b vss 12.84f
 .ends

@@ -58,4 +58,10 @@ xsense0 sin0 rd dout0 vddp vss sense
 xsense1 sin1 rd dout1 vddp vss sense
 xsense2 sin2 rd dout2 vddp vss sense
 xsense3 sin3 rd dout3 vddp vss sense
+
+* wire of the periphery's routes, from the floorplan
+xwires pre0 pre1 pre2 pre3 wpu0 wpu1 wpu2 wpu3 vgp0 vgp1 vgp2 vgp3 vgn0 vgn1 vgn2 vgn3 wwlb0 wwlb1 wwlb2 wwlb3
++ rsel0 rsel1 rsel2 rsel3 wsel0 wsel1 wsel2 wsel3 rd wden dr0 dout0 sin0 wdo0 dr1 dout1 sin1 wdo1 dr2 dout2
++ sin2 wdo2 dr3 dout3 sin3 wdo3 ra0 ra1 ra2 ra3 wr wlreq done dwl wlen pgood sleep mode x0 x1 x2 x3 x4 x5 x6
++ x7 x8 x9 x10 x11 x12 x13 x14 x15 rowrd rowwr clamp vddp vwlp vss wires
 .ends

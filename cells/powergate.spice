@@ -32,7 +32,7 @@ XMN10 clamp vwlp_ok vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clamps off 0.3 ns a
 * dummy wbl and pgood
 XMP13 dummy_wbl vss vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 $ copy of a column's wbl pull-up
 XMN11 dummy_wbl vss vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=16 $ 16 m9 drains
-cwire_dummy dummy_wbl vss 8f
+cwire_dummy dummy_wbl vss 12.10f $ extracted wire of a column's wbl
 XMP14 pgood_n dummy_wbl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ strong side of the skew, pgood waits for the dummy wbl near its rail
 XMP15 pgood_n vwlp_ok vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XMN12 pgood_n dummy_wbl pgood_s vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak side of the skew

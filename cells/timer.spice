@@ -11,6 +11,7 @@ XMP4 req4 req3 vddp vddp sg13_lv_pmos w=1.5u l=0.13u ng=1 $ same as the predecod
 XMN5 req4 req3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 $ same as the predecoded line driver
 XMN6 vss req4 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=4 $ four row-gate nmos inputs
 XMP5 vddp req4 vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 $ four row-gate pmos inputs
+cwire_req4 req4 vss 13.40f $ wire of the longest predecoded line, high3
 
 * margin: wlen trails the settled address by 0.1 ns at ff_hot and 0.27 ns at ss 1.08 V 85 C
 XMP6 req5 req4 vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 $ one gate delay of margin
@@ -31,7 +32,7 @@ xdummy wlen vddp vss vss dummy_rwl dummy_wwl vwlp vss wldriver
 XMN12 vss dummy_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 $ 16 m8 gates
 XMN13 vss dummy_rwl vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=16 $ 16 m9 gates, so the window also covers the heavier wwl
 XMP11 vddp dummy_rwl vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 $ 16 m5 gates
-cwire_dummy dummy_rwl vss 12f
+cwire_dummy dummy_rwl vss 31.18f $ extracted wire of wwl across the 16 columns
 
 * dummy line back at vddp level
 XMP12 dwl_n dummy_rwl vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 $ dwl 0.23 ns after the dummy line at ss 85 C

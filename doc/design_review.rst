@@ -184,18 +184,18 @@ The failing cases are the review's own runs, as it reports them.
    * - M4
      - Apart from the timer's dummy word line and the power gate's dummy bit line, no net of the periphery carries wire capacitance, so every timing and power figure on the schematic is optimistic.
      - serious
-     - Not made yet; listed as ``wire_loads`` in ``signoff/pending``.
-     - None yet.
+     - A floorplan of the macro drawn to scale (``scripts/floorplan.py``, ``doc/floorplan_wires.rst``) gives every net that crosses the array or joins blocks a route from its pins, and its capacitance at the column's extracted 0.201 fF/um on metal2 and 0.278 fF/um on metal3; ``cells/wires.spice`` lumps it on each net of the top level, the decoder's predecoded and enable lines carry theirs in the decoder, the timer's copy of the predecoded line and its dummy word line take the longest predecoded line (13.4 fF) and the extracted wwl of 16 columns (31.2 fF, against 12 fF before), and the power gate's dummy bit line the extracted wbl (12.1 fF, against 8 fF). The block benches and the model's block benches take the same loads, and ``tests/test_floorplan.py`` checks that every copy matches the floorplan.
+     - Every row of ``signoff/linebank.toml`` at every corner in the final CI run, with the moves over 5 % listed in ``README.md``.
    * - M5
      - The wake benches clocked the first read at a fixed time after sleep and never checked that an access ended.
      - serious
-     - The wake bench stops its run at the first point where ready has crossed half supply, starts the clock's 100 ps rise 0.12 ns later and the next edges a period apart from it, and resumes (``ready_sources`` and ``ready_control`` in ``scripts/stimulus.py``); every access must end (rd or wden low) before the next edge, ready must stay high, and every cell is checked at the end.
+     - The wake bench takes the first time point at which ready is above half supply after sleep falls as a digital event, starts the clock's 100 ps rise 0.12 ns later and the next edges a period apart from it (``ready_sources`` and ``ready_steps`` in ``scripts/stimulus.py``); every access must end (rd or wden low) before the next edge, ready must stay high, and every cell is checked at the end.
      - Rows ``wake``, ``wake_low_retention``, ``wake_low_first_read``, ``wake_accesses_fast`` and ``wake_accesses_low`` (bench ``wake``).
    * - M6
      - CI took 81.7 minutes and 609 CPU minutes on 8 cores, over what a machine with fewer cores can run in CI's time.
      - serious
-     - Not made yet; listed as ``ci_duration`` in ``signoff/pending``.
-     - The CPU table in ``README.md``.
+     - The wake and core-wake benches run once, taking ready's crossing as a digital event (15 % and 22 % less CPU at ss_cold). Three more cuts were measured and not adopted, since each stopped with "timestep too small" at some corner or moved a figure by more than 1 % (failure notes, "Sign-off CPU over its budget"). The budget is not met, and stays in ``signoff/pending``.
+     - The CPU table in ``README.md``, from the final CI run.
    * - M7
      - The timed model was module ``linebank_model`` with 28 timing parameters and no defaults.
      - medium

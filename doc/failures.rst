@@ -98,7 +98,7 @@ The ``ended`` flop, which marks the end of an access's window, took its D input 
 Wake bench clock taken from ready
 ---------------------------------
 
-Several ways of starting the wake benches' clock at ready failed before the present one. Lossless transmission lines (``T`` elements) as delays of a step at ready stopped the macro's transient with "timestep too small" at the clock node. Steps made by behavioural sources at fixed offsets from a node that held the crossing time gave no clock edge at all: a brace expression inside a behavioural source's expression is put into the expression as text, not as its value, so ``- {0.12 + 1*per/2*1e9}`` subtracted 0.12 and added half a period, and every step rose at once. With the offsets in parentheses, every behavioural source that held or counted the crossing time cost three to five times the Newton iterations of the same run with fixed sources: a node following the time through a behavioural current source, a flag that held itself through a behavioural source, a node counting from that flag, and a timer model of behavioural current sources (ngspice's ``rusage`` on the core-wake bench at ss_cold, 0.72 V: 7420 and 16666 iterations against 1830 to 3282 for the same stretch with fixed sources, and 9 minutes of CPU for a run that now takes 38 s). A source that parked the steps at 1e6 ns until the crossing made some runs stop at their first point with a singular matrix, and one at 1e3 ns ran at the slow rate. The benches now stop the run at the first point where ready has crossed half supply after twake (ngspice's ``stop when``), set each step's PWL source from that point with ``alter`` and resume, so that only independent sources drive the pins.
+Several ways of starting the wake benches' clock at ready failed before the present one. Lossless transmission lines (``T`` elements) as delays of a step at ready stopped the macro's transient with "timestep too small" at the clock node. Steps made by behavioural sources at fixed offsets from a node that held the crossing time gave no clock edge at all: a brace expression inside a behavioural source's expression is put into the expression as text, not as its value, so ``- {0.12 + 1*per/2*1e9}`` subtracted 0.12 and added half a period, and every step rose at once. With the offsets in parentheses, every behavioural source that held or counted the crossing time cost three to five times the Newton iterations of the same run with fixed sources: a node following the time through a behavioural current source, a flag that held itself through a behavioural source, a node counting from that flag, and a timer model of behavioural current sources (ngspice's ``rusage`` on the core-wake bench at ss_cold, 0.72 V: 7420 and 16666 iterations against 1830 to 3282 for the same stretch with fixed sources, and 9 minutes of CPU for a run that now takes 38 s). A source that parked the steps at 1e6 ns until the crossing made some runs stop at their first point with a singular matrix, and one at 1e3 ns ran at the slow rate. Stopping the run at the first point where ready had crossed half supply (ngspice's ``stop when``), altering the steps' sources and resuming stopped with "timestep too small" at the clock; stopping there, setting the steps' time with ``alterparam`` and running again from the start worked, but simulated the stretch up to ready twice. The benches now take that point as an event of ngspice's digital simulator (an ``adc_bridge`` on ready, armed at twake, into a latch), delay it by one digital buffer for each step and drive the pins through voltage-controlled sources from ``dac_bridge`` outputs, so each run simulates its stretch once and only linear elements stand between the events and the pins.
 
 First edge after ready ignored
 ------------------------------
@@ -109,3 +109,15 @@ First edge after ready ignored with mismatch
 --------------------------------------------
 
 In the CI run of commit ca8b78c the core-wake bench's read at the first edge after ready never started in 5 of its 60 mismatch samples (ss_cold samples 6, 17 and 18, sf_cold samples 6 and 17, 0.72 V), although every nominal wake bench passed. In that bench pgood rises 1 ns after sleep and the core wakes last, and ``alive`` took the core's reset as its data: it could rise, and ready with it, before the same release had passed the gates that make the select registers' clears, so the edge 0.17 to 0.27 ns after ready could fall inside those registers' recovery time. ``alive`` now takes the select registers' own clears as its data, which equal the reset whenever its gate is open, and ready rose about 1 ns later in those samples; all 60 samples then read right and ended (``signoff sim`` of bench corewake at ss_cold and sf_cold, 30 samples each, after that commit, and the CI run of commit 836aea3).
+
+Sign-off CPU over its budget
+----------------------------
+
+The sign-off runs of commit 836aea3 took 581 CPU minutes against the 420 allowed. Four cuts were measured with ``signoff sim`` at ss_cold against that CI run, each at one core a run, with CPU read from the process.
+
+- trtol=7 in place of 1 for every bench: a read run took 75 to 82 s against 133 to 143 s, but the fast-mode read at 1.08 V, -20 C stopped with "timestep too small" and read_low at 0.72 V, -20 C moved from 21.357 ns to 22.066 ns (3.3 %). Not adopted.
+- reltol=2e-3 in the pattern, with the pacer off through the reset: the low-mode run stopped with "timestep too small" 7.04 us in. Not adopted.
+- The pattern's pacer off through the reset, and a 40 ns pacer period in place of 20 ns: the low-mode run took 1055 s against 1154 s and the fast-mode run 998 s against 1023 s, with 0 errors, and ending each window at three quarters of a period changed neither. The 40 ns period then stopped with "timestep too small" in the low-mode run at sf_cold. Not adopted, and the pacer's change at the reset alone (1130 s and 1009 s) was left out with it, since it saves 2 % and was not run at the other corners.
+- The wake and core-wake benches take ready's crossing as a digital event and run once, in place of stopping at the crossing and running again from the start: wake runs took 309 to 344 s against 354 to 418 s at ss_cold and 321 to 381 s against 364 to 441 s at tt, and a core-wake sample at ss_cold 24.8 s against 31.9 s on average over the 30 samples, with 0 errors. The wake figures moved by at most 0.11 % (at ss_cold 6.4635 ns to 6.4708 ns at 1.08 V, -20 C, and 36.138 ns to 36.162 ns at 0.72 V, -20 C; at tt 5.1119 ns to 5.1066 ns and 20.667 ns to 20.669 ns). Adopted.
+
+The benches that run the sequencer as transistors spend their time points on the accesses themselves. A low-mode read at ss, -20 C, 0.72 V took 1067 accepted and 335 rejected time points with 5312 Newton iterations in 140 s, and only about 180 of its accepted points sit at the 0.5 ns step limit in quiet stretches. A fast-mode back-to-back run at ss_cold took 5426 accepted and 2490 rejected points, about 600 an access, with 30447 iterations in 796 s, and a fast-mode wake run 2355 and 994 in 351 s, about 400 an access. Each point costs about 0.1 s, nearly all of it in the devices of the array and the periphery. The extracted column's capacitors add about a tenth (its read deck run for 80 ns took 11.9 s of CPU extracted against 10.9 s as schematic). The remaining cost is set by the number of accesses, corners and samples that the rows ask for, so the budget stays open in ``signoff/pending``.

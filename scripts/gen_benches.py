@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import Cycle, Timeline, ready_control, ready_sources, sources  # noqa: E402
+from stimulus import Cycle, Timeline, ready_sources, sources  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -81,11 +81,10 @@ def preset(q_values):
     return out
 
 
-def control_head(run=("run",)):
-    """The control section's start: the lines that run the transient, then the references."""
+def control_head():
     return [
         ".control",
-        *run,
+        "run",
         "let per = v(ref_per)[0]",
         "let hold = v(ref_hold)[0]",
         "let half = v(ref_half)[0]",
@@ -459,7 +458,7 @@ def wake():
     out += ["", ".tran {per/40} {tstop} 0 {" + STEP_LIMIT + "} uic",
             save("v(sleep) v(clk) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.rd) v(xdut.wden) v(ref_twake) v(ref_tstop)",
                  " ".join(f"v({n})" for n in watched), all_cells()), ""]
-    out += control_head(ready_control())
+    out += control_head()
     out += ["let twake = v(ref_twake)[0]", "let tstop = v(ref_tstop)[0]",
             "let k = floor(mean(time lt twake)*length(time) + 0.5) - 1",
             "let charged = 0", "let preset = 0"]

@@ -65,7 +65,19 @@ def wiring(netlist):
     for nodes, value in re.findall(rf"(?im)^c\S*\s+(\S+\s+\S+)\s+({NUMBER}[a-z]*)", column[0]):
         for node in nodes.lower().split():
             found[node] = found.get(node, 0.0) + spice_number(value)
-    return {name: count * found.get(line, 0.0) for name, (line, count) in SHARED.items()}
+    loads = {name: count * found.get(line, 0.0) for name, (line, count) in SHARED.items()}
+    return loads | routes(text, netlist)
+
+
+# the floorplan's wire on the periphery's nets, as route_<net>
+def routes(text, netlist):
+    wires = re.search(r"(?ims)^\.subckt\s+wires\s.*?^\.ends", text)
+    if not wires:
+        raise BenchError(f"{netlist} holds no wires")
+    found = re.findall(rf"(?im)^c\S*\s+(\S+)\s+vss\s+({NUMBER}[a-z]*)", wires[0])
+    if not found:
+        raise BenchError(f"the wires in {netlist} hold no capacitor")
+    return {f"route_{net.lower()}": spice_number(value) for net, value in found}
 
 
 def compose(folder, name, body, params):

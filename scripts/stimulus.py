@@ -90,27 +90,21 @@ def sources(cycles, start=3, idle=None):
 
 
 def ready_sources(before, after, start=1):
-    """PWL sources for the cycles before ready, then an edge as ready crosses half supply and one
-    every period after it. The run stops at the first point where ready has crossed after twake
-    (ready_control), sets ready_stop to that point, and runs again from the start; each later edge
-    and input change is a 100 ps ramp at a multiple of half a period from it, so the first access
-    sits at the earliest edge that the datasheet allows whatever the corner. After the last access
-    ce falls. Returns the sources and the timeline of the cycles before ready."""
+    """PWL sources for the cycles before ready, then an edge 0.12 ns after ready crosses half
+    supply and one every period after it; after the last access ce falls. Returns the sources and
+    the timeline of the cycles before ready. The bench needs the parameter twake."""
     text, line = sources(before, start)
 
-    # Each pin is its PWL source in series with a pulse source for each of its steps, timed from
-    # ready_stop, 1 s until the control lines set it to the first point where ready has crossed
-    # half supply after twake: the clock's rises at whole periods from 0.12 ns after that point,
-    # its falls half a period later, and the inputs of the next access 1 ns after each fall, each
-    # a 100 ps ramp. Only independent sources drive the pins, and the run starts again rather
-    # than resuming: behavioural sources that held the crossing time or shaped the steps cost
-    # three to five times the Newton iterations, and a run resumed after its steps were altered
-    # stopped with "timestep too small" at the clock (see the failure notes).
-    times = {}
+    # Each pin is its PWL source in series with a voltage-controlled step for each of its changes:
+    # the clock's rises at whole periods from 0.12 ns after ready crosses half supply, its falls
+    # half a period later, and the inputs of the next access 1 ns after each fall, each a 100 ps
+    # ramp. The crossing is taken as an event at the first time point past it once twake has
+    # passed, latched, and delayed by digital buffers, so one run finds ready and clocks from it.
+    delays = {}
     for k in range(len(after)):
-        times[f"rise{k}"] = f"ready_stop + 0.12n + {k}*per"
-        times[f"fall{k}"] = f"ready_stop + 0.12n + {k}*per + per/2"
-        times[f"next{k}"] = f"ready_stop + 0.12n + {k}*per + per/2 + 1n"
+        delays[f"rise{k}"] = f"0.12n + {k}*per"
+        delays[f"fall{k}"] = f"0.12n + {k}*per + per/2"
+        delays[f"next{k}"] = f"0.12n + {k}*per + per/2 + 1n"
 
     changes = {"clk": [(f"{kind}{k}", sign) for k in range(len(after)) for kind, sign in (("rise", 1), ("fall", -1))]}
     state = levels(before[-1])
@@ -124,7 +118,7 @@ def ready_sources(before, after, start=1):
         if pin == "ce" and state["ce"]:
             changes[pin].append((f"next{len(after) - 1}", -1))
 
-    out = [".param ready_stop=1"]
+    out = []
     for pin_line in text.splitlines():
         if not pin_line.startswith("vsrc_"):
             out.append(pin_line)
@@ -137,22 +131,27 @@ def ready_sources(before, after, start=1):
         out.append(pin_line.replace(f"vsrc_{pin} src_{pin} ", f"vsrc_{pin} src_{pin}_0 ", 1))
         for index, (step, sign) in enumerate(chain, start=1):
             node = f"src_{pin}" if index == len(chain) else f"src_{pin}_{index}"
-            source = f"vstep_{pin}_{step}"
             level = "vpin" if sign > 0 else "-vpin"
-            out.append(f"{source} {node} src_{pin}_{index - 1} pulse(0 {{{level}}} {{{times[step]}}} 100p 100p 1 2)")
+            out.append(f"estep_{pin}_{step} {node} src_{pin}_{index - 1} step_{step} 0 {{{level}}}")
+    used = [step for step in delays if any(step == name for chain in changes.values() for name, _ in chain)]
+    out += ready_steps({step: delays[step] for step in used})
     return "\n".join(out) + "\n", line
 
 
-def ready_control():
-    """The control lines that run to the first point where ready has crossed half supply after
-    twake, set ready_stop to that point and run again from the start. The bench needs vref_twake
-    and vref_half."""
-    return ["let ready_twake = @vref_twake[dc]",
-            "let ready_half = @vref_half[dc]",
-            "stop when time > $&ready_twake when v(ready) > $&ready_half",
-            "run",
-            "let ready_stop = time[length(time) - 1]",
-            "alterparam ready_stop = $&ready_stop",
-            "delete all",
-            "reset",
-            "run"]
+def ready_steps(delays):
+    """Event-driven steps from 0 to 1 V on the nodes step_<name>, each its delay after the first
+    time point past twake at which ready is above half supply. The input bridge and the latch's
+    clock and rise delays take 1 ps each, which the buffers leave out."""
+    out = ["", "* steps from ready",
+           "vready_arm ready_arm 0 pwl(0 0 {twake} 0 {twake+10p} {vpin})",
+           "aready_arm [ready_arm] [d_ready_arm] ready_bridge",
+           "aready [ready] [d_ready] ready_bridge",
+           "aready_latch d_ready_arm d_ready null null d_ready_go null ready_latch"]
+    for name, delay in delays.items():
+        out += [f"aready_delay_{name} d_ready_go d_step_{name} ready_delay_{name}",
+                f"aready_step_{name} [d_step_{name}] [step_{name}] ready_step",
+                f".model ready_delay_{name} d_buffer(rise_delay={{{delay} - 3p}} fall_delay=1n)"]
+    out += [".model ready_bridge adc_bridge(in_low={vpin/2} in_high={vpin/2} rise_delay=1p fall_delay=1p)",
+            ".model ready_latch d_dff(clk_delay=1p rise_delay=1p)",
+            ".model ready_step dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p)"]
+    return out

@@ -281,22 +281,23 @@ def test_backtoback_has_an_access_at_every_edge_and_reads_after_writes():
 
 
 def test_wake_steps_follow_ready_with_one_rise_fall_and_input_change_an_access():
-    from stimulus import ready_control, ready_sources
+    from stimulus import ready_sources
     accesses = benches.wake_accesses()
     before = [Cycle(ce=1, we=1, address=0b111111), Cycle(ce=1, we=0, address=accesses[0].address, edge=False)]
     text, _ = ready_sources(before, accesses)
     lines = text.splitlines()
-    assert lines[0] == ".param ready_stop=1"
     # the clock: its fixed source, then a rise and a fall an access, in series, ending at src_clk
-    clock = [line.split()[0] for line in lines if line.startswith("vstep_clk_")]
-    assert clock == [f"vstep_clk_{kind}{k}" for k in range(len(accesses)) for kind in ("rise", "fall")]
-    assert "vstep_clk_rise1 src_clk_3 src_clk_2 pulse(0 {vpin} {ready_stop + 0.12n + 1*per} 100p 100p 1 2)" in lines
-    assert "vstep_clk_fall2 src_clk src_clk_5 pulse(0 {-vpin} {ready_stop + 0.12n + 2*per + per/2} 100p 100p 1 2)" in lines
+    clock = [line.split()[0] for line in lines if line.startswith("estep_clk_")]
+    assert clock == [f"estep_clk_{kind}{k}" for k in range(len(accesses)) for kind in ("rise", "fall")]
+    assert "estep_clk_rise1 src_clk_3 src_clk_2 step_rise1 0 {vpin}" in lines
+    assert "estep_clk_fall2 src_clk src_clk_5 step_fall2 0 {-vpin}" in lines
+    assert ".model ready_delay_rise1 d_buffer(rise_delay={0.12n + 1*per - 3p} fall_delay=1n)" in lines
+    assert ".model ready_delay_fall2 d_buffer(rise_delay={0.12n + 2*per + per/2 - 3p} fall_delay=1n)" in lines
     # ce falls 1 ns after the last fall; the second access's inputs change 1 ns after the first
-    assert [line.split()[0] for line in lines if line.startswith("vstep_ce_")] == ["vstep_ce_next2"]
-    assert any(line.startswith("vstep_we_next0 ") and "{vpin} {ready_stop + 0.12n + 0*per + per/2 + 1n}" in line
-               for line in lines)
-
-    control = ready_control()
-    assert control[2] == "stop when time > $&ready_twake when v(ready) > $&ready_half"
-    assert control[5:] == ["alterparam ready_stop = $&ready_stop", "delete all", "reset", "run"]
+    assert [line.split()[0] for line in lines if line.startswith("estep_ce_")] == ["estep_ce_next2"]
+    assert "estep_we_next0 src_we_1 src_we_0 step_next0 0 {vpin}" in lines
+    assert ".model ready_delay_next0 d_buffer(rise_delay={0.12n + 0*per + per/2 + 1n - 3p} fall_delay=1n)" in lines
+    # one latch, armed at twake and clocked by ready, starts every step
+    assert "vready_arm ready_arm 0 pwl(0 0 {twake} 0 {twake+10p} {vpin})" in lines
+    assert "aready_latch d_ready_arm d_ready null null d_ready_go null ready_latch" in lines
+    assert sum(line.startswith("aready_delay_") and " d_ready_go " in line for line in lines) == 3 * len(accesses)

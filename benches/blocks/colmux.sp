@@ -30,12 +30,12 @@ rwden wdens wden 300
 
 xdut rbl0 rbl1 rbl2 rbl3 wbl0 wbl1 wbl2 wbl3 0 0 rsel2 0 0 0 0 wsel3 sin wdo vddp 0 colmux
 xsense sin rd so vddp 0 sense
-csin sin 0 4f
+cwire_sin sin 0 0.97f
 xlatch q so vddl vddl vddl 0 sg13g2_dlhrq_1
 xwd 0 wden wdo vddp 0 wdriver
 xwwlb wsel3 wpu3 wwlb3 vwl 0 wwlbdriver
 xm6 0 wwlb3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-cwwlb wwlb3 0 32f
+cwire_wwlb wwlb3 0 72.64f
 
 * rbl of word 2: the read cell holds qb = 1, its precharge off and vg low during the read
 xm8 rbl2 rwl mid 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -44,31 +44,31 @@ xidle2 rbl2 0 vg2 0 sg13_lv_nmos w=0.3u l=0.13u m=15
 xvgn2 vg2 rsel2 0 0 sg13_lv_nmos w=1u l=0.13u
 xvgp2 vg2 rsel2 vddp vddp sg13_lv_pmos w=0.5u l=0.13u
 xpre2 rbl2 rsel2 vddp vddp sg13_lv_pmos w=1u l=0.13u
-crbl2 rbl2 0 8f
+cwire_rbl2 rbl2 0 12.73f
 
 * the other rbls precharged
 xpre0 rbl0 0 vddp vddp sg13_lv_pmos w=1u l=0.13u
 xj0 rbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crbl0 rbl0 0 8f
+cwire_rbl0 rbl0 0 12.73f
 xpre1 rbl1 0 vddp vddp sg13_lv_pmos w=1u l=0.13u
 xj1 rbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crbl1 rbl1 0 8f
+cwire_rbl1 rbl1 0 12.73f
 xpre3 rbl3 0 vddp vddp sg13_lv_pmos w=1u l=0.13u
 xj3 rbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crbl3 rbl3 0 8f
+cwire_rbl3 rbl3 0 12.73f
 
 * wbls: sixteen m9 drains, the wire and the pull-up of each column
 xm9w0 wbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl0 wbl0 0 8f
+cwire_wbl0 wbl0 0 12.10f
 xpu0 wbl0 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w1 wbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl1 wbl1 0 8f
+cwire_wbl1 wbl1 0 12.10f
 xpu1 wbl1 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w2 wbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl2 wbl2 0 8f
+cwire_wbl2 wbl2 0 12.10f
 xpu2 wbl2 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w3 wbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl3 wbl3 0 8f
+cwire_wbl3 wbl3 0 12.10f
 xpu3 wbl3 wpu3 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 
 .save v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(wbl0) v(wbl1) v(wbl2) v(wbl3) v(sin) v(wdo) v(wden)

@@ -66,10 +66,10 @@ xmxn15 0 x15 0 0 sg13_lv_nmos w=1u l=0.13u m=2
 xmxp15 vwlp x15 vwlp vwlp sg13_lv_pmos w=0.6u l=0.13u m=2
 xmrdn 0 rd 0 0 sg13_lv_nmos w=1u l=0.13u m=16
 xmrdp vwlp rd vwlp vwlp sg13_lv_pmos w=0.6u l=0.13u m=16
-crd rd 0 8f
+cwire_rowrd rd 0 11.88f
 xmwrn 0 wr 0 0 sg13_lv_nmos w=1u l=0.13u m=16
 xmwrp vwlp wr vwlp vwlp sg13_lv_pmos w=0.6u l=0.13u m=16
-cwr wr 0 8f
+cwire_rowwr wr 0 12.16f
 
 .save v(a0) v(wlreq) v(wlen) v(we) v(rd) v(wr) v(xdut.low2) v(xdut.high1) v(xdut.en_b) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(x9) v(x10) v(x11) v(x12) v(x13) v(x14) v(x15)
 .tran 100p {t2+twin+5n}

@@ -20,8 +20,10 @@ xdut sleep vddp vwlp clamp pgood vdd vwl 0 powergate
 
 * periphery behind the headers: decoupling and load, leakage that holds the rails low in sleep
 cvddp vddp 0 1p
+cwire_vddp vddp 0 142.42f
 rvddp vddp 0 100k
 cvwlp vwlp 0 0.5p
+cwire_vwlp vwlp 0 77.82f
 rvwlp vwlp 0 200k
 
 * periphery switching while it settles after wake, then one access
@@ -30,7 +32,7 @@ ivwlp vwlp 0 pwl(0 0 {tacc+0.6n} 0 {tacc+0.7n} 1m {tacc+0.9n} 0)
 
 * loads: sixteen rows of two clamp gates with their wire, one cell input on pgood
 xmclamp 0 clamp 0 0 sg13_lv_nmos w=0.3u l=0.13u m=32
-cclamp clamp 0 20f
+cwire_clamp clamp 0 17.66f
 xpgood_load pgood_in pgood vdd 0 sg13g2_inv_1
 
 .ic v(vddp)=0 v(vwlp)=0

@@ -29,7 +29,7 @@ rx xs x 300
 * word line with a row's load
 xwl x vddp 0 0 rwl wwl vwlp 0 wldriver
 xrow8 0 rwl 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crwl rwl 0 12f
+cwire_rwl rwl 0 23.79f
 
 * column 0: the read cell holds qb = 1, fifteen idle cells leak, vg pulled low by its switch
 xm8a rbl0 rwl mid0 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -38,7 +38,7 @@ xidle0 rbl0 0 vg0 0 sg13_lv_nmos w=0.3u l=0.13u m=15
 xvgn0 vg0 rsel0 0 0 sg13_lv_nmos w=1u l=0.13u
 xvgp0 vg0 rsel0 vddp vddp sg13_lv_pmos w=0.5u l=0.13u
 xpre0 rbl0 rsel0 vddp vddp sg13_lv_pmos w=1u l=0.13u
-crbl0 rbl0 0 8f
+cwire_rbl0 rbl0 0 12.73f
 
 * column 1: the read cell holds qb = 0 while its fifteen neighbours hold qb = 1 and leak
 xm8b rbl1 rwl mid1 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -47,15 +47,15 @@ xidle1 rbl1 0 vg1 0 sg13_lv_nmos w=0.3u l=0.13u m=15
 xvgn1 vg1 rsel1 0 0 sg13_lv_nmos w=1u l=0.13u
 xvgp1 vg1 rsel1 vddp vddp sg13_lv_pmos w=0.5u l=0.13u
 xpre1 rbl1 rsel1 vddp vddp sg13_lv_pmos w=1u l=0.13u
-crbl1 rbl1 0 8f
+cwire_rbl1 rbl1 0 12.73f
 
 * columns 2 and 3 idle and precharged
 xpre2 rbl2 0 vddp vddp sg13_lv_pmos w=1u l=0.13u
 xj2 rbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crbl2 rbl2 0 8f
+cwire_rbl2 rbl2 0 12.73f
 xpre3 rbl3 0 vddp vddp sg13_lv_pmos w=1u l=0.13u
 xj3 rbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crbl3 rbl3 0 8f
+cwire_rbl3 rbl3 0 12.73f
 
 * idle write side
 xwpu0 wbl0 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
@@ -66,7 +66,7 @@ xwd 0 0 wdo vddp 0 wdriver
 
 xmux rbl0 rbl1 rbl2 rbl3 wbl0 wbl1 wbl2 wbl3 rsel0 rsel1 0 0 0 0 0 0 sin wdo vddp 0 colmux
 xdut sin rd so vddp 0 sense
-csin sin 0 4f
+cwire_sin sin 0 0.97f
 
 * output latch of the sequencer, transparent through the read
 xlatch q so vddl vddl vddl 0 sg13g2_dlhrq_1

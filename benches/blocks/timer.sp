@@ -25,7 +25,9 @@ xdut wlreq mode wlen dwl done vddp vwlp 0 timer
 * loads: the decoder's enable input and one cell input each for dwl and done
 xmen_n 0 wlen 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xmen_p vddp wlen vddp vddp sg13_lv_pmos w=1u l=0.13u
-cwlen wlen 0 5f
+cwire_wlen wlen 0 2.47f
+cwire_dwl dwl 0 2.42f
+cwire_done done 0 2.42f
 xdwl_load dwl_in dwl vddl 0 sg13g2_inv_1
 xdone_load done_in done vddl 0 sg13g2_inv_1
 

@@ -15,11 +15,11 @@ xdut rsel vgn vgp pre vddp 0 vgctl
 
 * loads: four vgswitch nmos and pmos gates, four rbl precharge gates, each line with its wire
 xmvgn 0 vgn 0 0 sg13_lv_nmos w=2u l=0.13u m=4
-cvgn vgn 0 8f
+cwire_vgn vgn 0 25.51f
 xmvgp vddp vgp vddp vddp sg13_lv_pmos w=2u l=0.13u m=4
-cvgp vgp 0 8f
+cwire_vgp vgp 0 25.86f
 xmpre vddp pre vddp vddp sg13_lv_pmos w=1u l=0.13u m=4
-cpre pre 0 8f
+cwire_pre pre 0 26.24f
 
 .save v(rsel) v(vgn) v(vgp) v(pre)
 .tran 20p 20n

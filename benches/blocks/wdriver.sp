@@ -29,21 +29,21 @@ xwwlb wsel0 wpu0 wwlb0 vwl 0 wwlbdriver
 
 * wbl loads: sixteen m9 drains, the wire and the pull-up of each column
 xm9w0 wbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl0 wbl0 0 8f
+cwire_wbl0 wbl0 0 12.10f
 xpu0 wbl0 wpu0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w1 wbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl1 wbl1 0 8f
+cwire_wbl1 wbl1 0 12.10f
 xpu1 wbl1 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w2 wbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl2 wbl2 0 8f
+cwire_wbl2 wbl2 0 12.10f
 xpu2 wbl2 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xm9w3 wbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
-cwbl3 wbl3 0 8f
+cwire_wbl3 wbl3 0 12.10f
 xpu3 wbl3 0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 
 * wwlb load of the word position
 xm6 0 wwlb0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-cwwlb wwlb0 0 32f
+cwire_wwlb wwlb0 0 72.64f
 
 * read side precharged and idle
 xpr0 rbl0 0 vddp vddp sg13_lv_pmos w=1u l=0.13u

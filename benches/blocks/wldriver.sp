@@ -26,10 +26,10 @@ xdut x rd wr clamp rwl wwl vwlp 0 wldriver
 
 * row load: 16 cells' m8 on rwl, m9 and m5 on wwl, and the row wire
 xm8 0 rwl 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-crwl rwl 0 12f
+cwire_rwl rwl 0 23.79f
 xm9 0 wwl 0 0 sg13_lv_nmos w=0.3u l=0.5u m=16
 xm5 vddp wwl vddp vddp sg13_lv_pmos w=0.3u l=0.13u m=16
-cwwl wwl 0 12f
+cwire_wwl wwl 0 31.18f
 
 .save v(x) v(rwl) v(wwl) i(vvwlp)
 .tran 20p 30n

@@ -19,7 +19,7 @@ xdut wsel wpu wwlb vwl 0 wwlbdriver
 
 * loads: four columns of sixteen m6 footers with their wire, four wbl pull-up gates
 xm6 0 wwlb 0 0 sg13_lv_nmos w=0.3u l=0.13u m=64
-cwwlb wwlb 0 32f
+cwire_wwlb wwlb 0 72.64f
 xmpu vddp wpu vddp vddp sg13_lv_pmos w=1u l=0.13u m=4
 
 .save v(wsel) v(wpu) v(wwlb) i(vvwl)

@@ -123,6 +123,23 @@ xdata data so_n 0 vddl 0 sg13g2_nor2_1
 xlatch q data vddl vddl 0 sg13g2_dlhq_1
 cq q 0 10f
 
+* the floorplan's wire
+croute_ra ra 0 {route_ra0+route_ra1+route_ra2+route_ra3}
+croute_wlreq wlreq 0 {route_wlreq}
+croute_wlen wlen 0 {route_wlen}
+croute_dwl dwl 0 {route_dwl}
+croute_done done 0 {route_done}
+croute_x15 x15 0 {route_x15}
+croute_rowrd rowrd 0 {route_rowrd}
+croute_rowwr rowwr 0 {route_rowwr}
+croute_pre pre 0 {route_pre3}
+croute_vgn vgn 0 {route_vgn3}
+croute_vgp vgp 0 {route_vgp3}
+croute_rsel rsel3 0 {route_rsel3}
+croute_rd rd 0 {route_rd}
+croute_sin sin 0 {route_sin3}
+croute_so so 0 {route_dout3}
+
 * a second sense stage, its input swept slowly, for its static trip
 vsweep sweep 0 pwl(0 {vsup} {per} 0)
 xtrip sweep vddp trip_out vddp 0 sense

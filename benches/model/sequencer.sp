@@ -49,6 +49,15 @@ xload_ra3_p vdd ra3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_rsel_n 0 rsel3 0 0 sg13_lv_nmos w=4.35u l=0.13u
 xload_rsel_p vdd rsel3 vdd vdd sg13_lv_pmos w=3.9u l=0.13u
 xload_rd_p vdd rd vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+
+* the floorplan's wire on the outputs
+croute_wlreq wlreq 0 {route_wlreq}
+croute_ra0 ra0 0 {route_ra0}
+croute_ra1 ra1 0 {route_ra1}
+croute_ra2 ra2 0 {route_ra2}
+croute_ra3 ra3 0 {route_ra3}
+croute_rsel rsel3 0 {route_rsel3}
+croute_rd rd 0 {route_rd}
 cq0 q0 0 10f
 cq1 q1 0 10f
 cq2 q2 0 10f

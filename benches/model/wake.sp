@@ -20,8 +20,10 @@ xdut sleep vddp vwlp clamp pgood vdd vwl 0 powergate
 * periphery behind the headers, as in the powergate's own bench: load, and the leakage that holds
 * the rails low in sleep
 cvddp vddp 0 1p
+croute_vddp vddp 0 {route_vddp}
 rvddp vddp 0 100k
 cvwlp vwlp 0 0.5p
+croute_vwlp vwlp 0 {route_vwlp}
 rvwlp vwlp 0 200k
 
 * sixteen columns' bit lines and virtual grounds, each back up through its own precharge, pull-up or switch
@@ -34,7 +36,8 @@ cvg vg 0 {16*vg_wire}
 
 * loads: sixteen rows of two clamp gates with their wire, one cell input on pgood
 xload_clamp 0 clamp 0 0 sg13_lv_nmos w=0.3u l=0.13u m=32
-cclamp clamp 0 20f
+croute_clamp clamp 0 {route_clamp}
+croute_pgood pgood 0 {route_pgood}
 xload_pgood pgood_in pgood vdd 0 sg13g2_inv_1
 
 .ic v(vddp)=0 v(vwlp)=0 v(rbl)=0 v(wbl)=0 v(vg)=0

@@ -66,6 +66,15 @@ xmux line_idle line_idle line_idle rbl line_idle line_idle line_idle wbl 0 0 0 0
 xwrite data wden wdo vddp 0 wdriver
 xsense sin 0 so vddp 0 sense
 
+* the floorplan's wire
+croute_wsel wsel3 0 {route_wsel3}
+croute_wden wden 0 {route_wden}
+croute_data data 0 {route_dr3}
+croute_wdo wdo 0 {route_wdo3}
+croute_x15 x15 0 {route_x15}
+croute_wwlb wwlb 0 {route_wwlb3}
+croute_wpu wpu 0 {route_wpu3}
+
 .tran {per/50} {tzero+per/2}
 
 .control

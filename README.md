@@ -30,7 +30,7 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 Every figure below is from one `.ci/run` on a clean clone of commit 836aea3, with an empty HOME, at the corner and sample that gave the worst value. Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0.
 
-The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench stops its run where ready first crosses half supply after sleep falls, and runs again with its first clock edge 0.12 ns after that point: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
+The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, with the floorplan's estimated wire on every net of the periphery (see Layout), which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench takes the first time point at which ready is above half supply after sleep falls as an event of ngspice's digital simulator, and its first clock edge follows 0.12 ns later in the same run: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -98,6 +98,10 @@ The column is 5.35 um wide and 65.09 um tall, 348 um² inside its drawn outline,
 
 For comparison, the kit's own SRAM macro RM_IHPSG13_1P_256x8 (2,048 bits) has a Liberty area of 17,547 um², 8.57 um² a bit with its periphery. A bit of the drawn column takes two and a half times that, before the rest of the periphery is counted, because the 9T cell is drawn under the logic rules.
 
+The rest of the macro is not drawn yet. Its floorplan is drawn to scale instead (`scripts/floorplan.py`, `doc/floorplan.png`): the row decoder and word-line drivers to the left of the array, the four bit slices under it at the pitch of four columns, the word-position drivers, timer, power gate and sequencer in the corner. Every net that crosses the array or joins blocks takes its route from the pins that it joins and the column's extracted capacitance a micrometre (0.201 fF/um on Metal2, 0.278 fF/um on Metal3), from 0.56 fF on a decoder output to 29.4 fF on rsel3, and 142 fF on the vddp rail; `doc/floorplan_wires.rst` lists each net. `cells/wires.spice` puts that capacitance on each net of the top level, the decoder and timer carry their own lines' wire, and the block benches take the same loads.
+
+![The floorplan, to scale, with the boxes of some routes](doc/floorplan.png)
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -120,7 +124,7 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a block; `column.spice` and `array.spice` are written by `scripts/gen_array.py` |
+| `cells/` | one subcircuit a block; `column.spice` and `array.spice` are written by `scripts/gen_array.py`, `wires.spice` by `scripts/floorplan.py` |
 | `rtl/linebank_seq.sv` | the sequencer, synthesised by `make seq` onto the kit's cells (`scripts/synth_seq.tcl`, `scripts/seq_spice.py`) into `build/linebank_seq.spice` |
 | `rtl/linebank.sv`, `rtl/linebank_analog.sv` | the timed model of the macro, module `linebank`: the sequencer's RTL with a model of the analog blocks, whose delays are parameters for each corner and mode, taken by default from `rtl/linebank_timing_tt.svh` or from the corner named by `-DLINEBANK_CORNER`; each corner's file is written by `scripts/model_bench.py` and names its run |
 | `scripts/model_bench.py`, `benches/model/` | the model's parameters from block simulations at each corner, the model's read and the macro's transistor read (benches `model` and `model_blocks`) |
@@ -132,6 +136,7 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `tests/` | pytest tests of the scripts and the generated checks, and the sequencer's Icarus testbenches |
 | `scripts/draw_column.py`, `scripts/plot_column.py` | the column's layout (`make layout`, into `build/gds/`) and its picture `doc/column.png` (`make plot`) |
 | `scripts/rule_check.py` | LU.b and the wide-metal spacing rules, measured on a GDS (`make rules`) |
+| `scripts/floorplan.py` | the floorplan's wire: `cells/wires.spice` and `doc/floorplan_wires.rst` (`make generated`), and `doc/floorplan.png` (`make floorplan`) |
 | `scripts/crossings.py` | every block bench at the crossings of the specification's ranges (`make crossings`), written to `doc/crossings.rst` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `doc/` | the datasheet, the design review table, the notes on design failures, the crossing runs and the rule script |
