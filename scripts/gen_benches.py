@@ -175,8 +175,9 @@ def pattern_cycles():
 # The pacer's period. In single signoff sim runs of the pattern in low mode, a 10 ns period took
 # 27 minutes at ss_cold, 91 % of its 16586 points inside the windows; 20 ns took 22 minutes with
 # 12589 points and ran through at ss_cold and sf_cold, where a 1 ns step limit over the whole run
-# had stopped
-PACER_PERIOD = 20e-9
+# had stopped. With the floorplan's wire, 20 ns stopped 4.43 us into the low-mode run at sf_cold,
+# and 10 ns ran through it in 24 minutes
+PACER_PERIOD = 10e-9
 
 
 def pacer(sequence, line, extra=()):
