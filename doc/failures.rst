@@ -110,6 +110,11 @@ First edge after ready ignored with mismatch
 
 In the CI run of commit ca8b78c the core-wake bench's read at the first edge after ready never started in 5 of its 60 mismatch samples (ss_cold samples 6, 17 and 18, sf_cold samples 6 and 17, 0.72 V), although every nominal wake bench passed. In that bench pgood rises 1 ns after sleep and the core wakes last, and ``alive`` took the core's reset as its data: it could rise, and ready with it, before the same release had passed the gates that make the select registers' clears, so the edge 0.17 to 0.27 ns after ready could fall inside those registers' recovery time. ``alive`` now takes the select registers' own clears as its data, which equal the reset whenever its gate is open, and ready rose about 1 ns later in those samples; all 60 samples then read right and ended (``signoff sim`` of bench corewake at ss_cold and sf_cold, 30 samples each, after that commit, and the CI run of commit 836aea3).
 
+Pattern stopped at sf_cold with the floorplan's wire
+----------------------------------------------------
+
+With the floorplan's wire on every periphery net, the low-mode pattern run at sf_cold stopped with "timestep too small" 4.43 us in, inside the window of the eleventh write, with no node named (CI run of commit efa1577); the other nine pattern runs passed. The same deck with itl4=40 stopped at the same point, so the Newton iteration limit was not the cause. With the pacer's period at 10 ns in place of 20 ns the run went through with 0 errors in 24 minutes of CPU, and a run at reltol=5e-4, not yet at its end after about as long, was stopped. The pattern and sleep benches now pace at 10 ns, which costs each low-mode pattern run a few minutes more.
+
 Sign-off CPU over its budget
 ----------------------------
 

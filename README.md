@@ -28,22 +28,22 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 836aea3, with an empty HOME, at the corner and sample that gave the worst value. Both configurations gave SIGNOFF PASS, and `.ci/run` exited 0.
+Every figure below is from one `.ci/run` on a clean clone of commit efa1577, with an empty HOME, at the corner and sample that gave the worst value, with the floorplan's wire on the periphery. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one run: the low-mode pattern run at sf_cold stopped with "timestep too small" 4.43 us in, so both pattern rows have no value in that run, although the other nine pattern runs gave 0 errors (see the failure notes). The next commit paces the pattern and sleep benches at 10 ns in place of 20 ns; its pattern runs, made with ngspice alone from that run's decks with the pacer changed, are listed under "Pattern after the fix" below. Every other row was met.
 
 The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, with the floorplan's estimated wire on every net of the periphery (see Layout), which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench takes the first time point at which ready is above half supply after sleep falls as an event of ngspice's digital simulator, and its first clock edge follows 0.12 ns later in the same run: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Read access time, fast mode, VDD 1.08 V | at most 6 | 3.6984 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
-| Read access time, low mode, VDD 0.72 V | at most 40 | 21.357 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Read access time, low mode, VDD 0.68 V | at most 60 | 31.649 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
+| Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 |  | bits |  | not measured |
+| Read access time, fast mode, VDD 1.08 V | at most 6 | 4.0944 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Read access time, low mode, VDD 0.72 V | at most 40 | 23.857 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
+| Read access time, low mode, VDD 0.68 V | at most 60 | 35.367 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
 | Hold SNM at 0.72 V, virtual ground at its hold level, least of the mismatch samples | at least 120 | 224.91 | mV | ff_hot temp=85 vdd=0.72 sample 18 | met |
-| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 6.4635 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
+| Wake from sleep to first correct read, VDD 1.08 V | at most 20 | 6.7513 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | Sleep current of the whole macro, VDD 0.8 V, 85 C, fast corner | at most 1 | 0.81216 | uA | ff_hot mode=1 temp=85 vdd_low=0.8 | met on the schematic |
-| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 27.332 | uW | tt mode=0 vdd=1.2 | met on the schematic |
-| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.731 | % | sf_cold temp=-20 vdd=1.08 | met on the schematic |
+| Active power, 20 MHz alternating reads and writes, VDD and VWL, typical corner, 1.2 V | at most 100 | 31.595 | uW | tt mode=0 vdd=1.2 | met on the schematic |
+| Timed model against transistors, fast-mode read access time at 1.08 V | at most 15 | 0.346 | % | sf_cold temp=-20 vdd=1.08 | met on the schematic |
 | Sequencer with the timed model, self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer reset test in Icarus: outputs left unknown after reset | at most 0 | 0 |  | tt | met |
 | Sequencer after the stock flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.0862 | ns | tt | met |
@@ -51,31 +51,33 @@ The macro's benches simulate the drawn column's extracted netlist (capacitance o
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 |  | tt | met |
 | An access at every edge at 10 MHz in low mode, 0.72 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=1 | met on the schematic |
 | An access at every edge at 50 MHz in fast mode, 1.08 V, reads after writes to the same row: wrong bits and cells | at most 0 | 0 | bits | ss_cold mode=0 | met on the schematic |
-| Read of a 1, farthest row, 15 cells leaking into the bit line: sense input above its own trip as the output latch closes, every mismatch sample, both modes | at least 100 | 306.6 | mV | ss_cold mode=1 sample 15 | met on the schematic |
+| Read of a 1, farthest row, 15 cells leaking into the bit line: sense input above its own trip as the output latch closes, every mismatch sample, both modes | at least 100 | 306.66 | mV | ss_cold mode=1 sample 15 | met on the schematic |
 | Read of a 0, farthest row, no help from the other cells: sense input below its own trip one sense delay before the output latch closes, every mismatch sample, both modes | at least 100 | 368.96 | mV | ss_cold mode=1 sample 13 | met on the schematic |
 | Bits held wrong by the output latches after the gate closes, read of a 1 and of a 0, every mismatch sample, both modes | at most 0 | 0 | bits | ss_cold mode=0 sample 1 | met on the schematic |
-| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 112.75 | mV | ss_cold mode=1 sample 5 | met on the schematic |
-| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 2.0733 | ns | ss_cold mode=0 sample 5 | met on the schematic |
-| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 26.87 | ns | ss_cold mode=1 sample 5 | met on the schematic |
+| Write-1: q's ceiling above INV1's trip, every mismatch sample, both modes | at least 0 | 112.77 | mV | ss_cold mode=1 sample 5 | met on the schematic |
+| Write-1: word line rising to qb falling, fast mode, at the slow corners, every mismatch sample | at most 3 | 2.0625 | ns | ss_cold mode=0 sample 5 | met on the schematic |
+| Write-1: word line rising to qb falling, low mode, at the slow corners, every mismatch sample | at most 30 | 26.929 | ns | ss_cold mode=1 sample 5 | met on the schematic |
 | Half-selected zero in the written row: INV1's trip above q's peak, every mismatch sample, both modes | at least 0 | 150.97 | mV | ss_cold mode=1 sample 22 | met on the schematic |
 | Writes of 1, 0 and 1 leave the cell right, every mismatch sample, both modes | at least 1 | 1 |  | tt mode=0 sample 1 | met on the schematic |
 | Cells lost over sleep and wake in low mode at 0.72 V, ce held high through sleep | at most 0 | 0 | cells | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | First read after sleep in low mode at 0.72 V, a word of the farthest row whose zeros discharge their bit lines and whose ones find them precharged | at most 0 | 0 | bits | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | After sleep in fast mode at 1.08 V, a read at the first edge after ready, then a write to another row and its read, one an edge: accesses that did not end before the next edge, ready falling after it rose, and wrong bits of the last read | at most 0 | 0 |  | tt mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | As wake_accesses_fast, in low mode at 0.72 V | at most 0 | 0 |  | tt mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
-| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 6.4972 | % | ss_cold mode=1 | met on the schematic |
+| Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 5.853 | % | sf_cold mode=1 | met on the schematic |
 | Wake with the core's flops tilted to power up in a write to row 5, no clock edge: cells lost, both modes | at most 0 | 0 | cells | tt mode=0 | met on the schematic |
 | Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 | 0 |  | ss_cold mode=1 sample 1 | met on the schematic |
 | Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.3872 | ns | tt | met |
 | Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.1475 | ns | tt | met |
-| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.3399 |  | ss_cold vdd=1.08 | met on the schematic |
-| Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.5441 |  | ff_hot vdd_low=0.72 | met on the schematic |
+| Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.181 |  | ss_cold vdd=1.08 | met on the schematic |
+| Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.3508 |  | ff_hot vdd_low=0.72 | met on the schematic |
 
 The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Fast-mode read of row 15: rwl15 at half supply to rbl at the sense trip (52 % of vdd), the other 15 rows holding qb low, read mux load on rbl | at most 1.6 | 0.51947 | ns | ss_cold | met |
+
+Against the CI run of commit 836aea3, without the floorplan's wire, these worst figures moved by more than 5 %: read_fast from 3.698 to 4.094 ns (+10.7 %), read_low from 21.357 to 23.857 ns (+11.7 %), read_low_068 from 31.649 to 35.367 ns (+11.7 %), active_power from 27.33 to 31.60 uW (+15.6 %), window_ratio_fast from 2.340 to 2.181 (-6.8 %) and window_ratio_low from 2.544 to 2.351 (-7.6 %), the timer's longer dummy line taking back part of the read's growth, wake_powerup_wordline from 6.50 % to 5.85 % of the supply (-9.9 %), and model_agreement from 0.73 % to 0.35 %. wake rose from 6.464 to 6.751 ns (+4.5 %), and every other figure moved by under 1 %.
 
 In sleep at ff, 85 C, 0.8 V the macro draws 0.812 uA in all: 0.582 uA from vdd, 0.045 uA from vwl and 0.185 uA from vddl (bench sleep in the same run). vddl's share rose from 0.121 uA in the previous landing's run, since the isolation gates for every core output add inputs on vddl that the switched-off core leaves floating; the row's 1 uA is met, but not the 0.8 uA aimed at. The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
 
@@ -141,26 +143,46 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `doc/` | the datasheet, the design review table, the notes on design failures, the crossing runs and the rule script |
 
+## Pattern after the fix
+
+The pattern runs of commit ac1916a, which paces the pattern and sleep benches at 10 ns, were made with ngspice alone from the decks of the CI run above with only the pacer's frequency changed, one core a run, and the sleep run the same way:
+
+| Run | Errors | CPU |
+|---|---|---|
+| tt, fast mode | 0 | 1205 s |
+| tt, low mode | 0 | 1580 s |
+| ss_cold, fast mode | 0 | 1251 s |
+| ss_cold, low mode | 0 | 1663 s |
+| ff_hot, fast mode | 0 | 1157 s |
+| ff_hot, low mode | 0 | 1499 s |
+| sf_cold, fast mode | 0 | 1255 s |
+| sf_cold, low mode | 0 | 1447 s |
+| fs_hot, fast mode | 0 | 1197 s |
+| fs_hot, low mode | 0 | 1593 s |
+| sleep, ff_hot, low mode, 0.8 V, 85 C | 0.812 uA (0.582 from vdd, 0.045 from vwl, 0.185 from vddl) | 434 s |
+
+No whole `.ci/run` of that commit was made in the time there was.
+
 ## CPU time
 
-CPU time of each bench's runs in that `.ci/run` (commit 836aea3, clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran; the model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The sign-off runs took 581 minutes of CPU in all. The whole of `.ci/run` took 90.3 minutes of wall time (5419 s) and 595 minutes of CPU (user and system); for about 40 of those minutes the same machine also ran other simulations, so the wall time is longer than the run alone would take. It is over the 75 minutes that the project allows, and stands in `signoff/pending`.
+CPU time of each bench's runs in the `.ci/run` of commit efa1577 (clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran; the model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The pattern and sleep rows give the runs of commit ac1916a listed above in place of that run's, whose low-mode pattern run at sf_cold stopped early. The sign-off runs of that run took 582 CPU minutes, and with the pattern and sleep runs of ac1916a they come to 634, against the 420 allowed (aim 300); the low-mode pattern runs also pass the 20 minutes allowed a run. The whole of `.ci/run` took 98.3 minutes of wall time (5900 s), longer than the 60 allowed; for its last hour the same machine also ran other simulations, the pattern runs above among them. The cuts that were tried are in the failure notes, and the miss stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 17.2 min | 19.3 min (fs_hot, low mode) | 176.9 min |
-| wake | 20 | 398 s | 441 s (tt, low mode, -20 C) | 133.4 min |
-| read | 30 | 140 s | 156 s (sf_cold, low mode, 0.72 V, -20 C) | 70.1 min |
-| write | 300 | 8.7 s | 11.2 s | 43.3 min |
-| backtoback | 3 | 13.1 min | 13.4 min (ss_cold, fast mode) | 39.6 min |
-| model | 10 | 208 s | 224 s (fs_hot, -20 C) | 34.8 min |
-| corewake | 60 | 32.0 s | 39.1 s (sf_cold, sample 4) | 32.7 min |
-| read_margin | 120 | 10.8 s | 14.6 s | 21.7 min |
-| power | 1 | 9.8 min | | 9.8 min |
-| powerup | 10 | 44.4 s | 52.0 s (ss_cold, low mode) | 7.5 min |
-| sleep | 1 | 4.5 min | | 4.5 min |
-| model_blocks | 4 | 63 s | 65 s | 4.2 min |
-| snm | 300 | 0.3 s | 0.6 s | 1.7 min |
-| flow | 1 | 58 s | | 1.0 min |
+| pattern (ac1916a) | 10 | 22.5 min | 27.7 min (ss_cold, low mode) | 230.8 min |
+| wake | 20 | 366 s | 421 s (fs_hot, low mode, -20 C) | 121.6 min |
+| read | 30 | 143 s | 162 s (ss_cold, fast mode, -20 C) | 71.3 min |
+| write | 300 | 9.8 s | 12.5 s | 49.2 min |
+| backtoback | 3 | 13.8 min | 13.8 min (ss_cold, fast mode) | 41.0 min |
+| model | 10 | 205 s | 229 s (ss_cold, -20 C) | 34.3 min |
+| corewake | 60 | 29.5 s | 32.9 s (sf_cold, sample 24) | 29.5 min |
+| read_margin | 120 | 11.2 s | 15.3 s | 22.5 min |
+| power | 1 | 9.9 min | | 9.9 min |
+| powerup | 10 | 51.9 s | 60.9 s (ss_cold, low mode) | 8.7 min |
+| sleep (ac1916a) | 1 | 7.2 min | | 7.2 min |
+| model_blocks | 4 | 73 s | 76 s | 4.9 min |
+| snm | 300 | 0.3 s | 0.4 s | 1.5 min |
+| flow | 1 | 81 s | | 1.3 min |
 | logic | 1 | under 1 s | | |
 
-The wake bench's runs run once to the point where ready crosses half supply and then again from the start with their steps placed from that point, and make three accesses (see the failure notes for the ways of clocking from ready that were tried). The pattern runs' step count is set by the breakpoints of the pins, the co-simulation's events and the pacer rather than by the solver's tolerances (see the failure notes). The column's configuration takes under 30 s, its planted faults included.
+The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the previous landing's run; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
