@@ -160,7 +160,7 @@ def wire(name):
 def block_loads():
     """Wire on each line of the block benches: the worst net of its kind, with the extracted part
     of the lines that run through the columns."""
-    route = {name: value for name, _, _, value in ((r[0], r[1], r[2], r[4]) for r in table())}
+    route = {row[0]: row[4] for row in table()}
     four = {name: max(route[f"{name}{m}"] for m in range(WORDS)) + WORDS * EXTRACTED[f"{name}_column"]
             for name in ("pre", "wpu", "vgn", "vgp")}
     return {

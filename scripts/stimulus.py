@@ -133,8 +133,8 @@ def ready_sources(before, after, start=1):
             node = f"src_{pin}" if index == len(chain) else f"src_{pin}_{index}"
             level = "vpin" if sign > 0 else "-vpin"
             out.append(f"estep_{pin}_{step} {node} src_{pin}_{index - 1} step_{step} 0 {{{level}}}")
-    used = [step for step in delays if any(step == name for chain in changes.values() for name, _ in chain)]
-    out += ready_steps({step: delays[step] for step in used})
+    used = {step for chain in changes.values() for step, _ in chain}
+    out += ready_steps({step: delay for step, delay in delays.items() if step in used})
     return "\n".join(out) + "\n", line
 
 
