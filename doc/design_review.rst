@@ -185,7 +185,7 @@ The failing cases are the review's own runs, as it reports them.
      - Apart from the timer's dummy word line and the power gate's dummy bit line, no net of the periphery carries wire capacitance, so every timing and power figure on the schematic is optimistic.
      - serious
      - A floorplan of the macro drawn to scale (``scripts/floorplan.py``, ``doc/floorplan_wires.rst``) gives every net that crosses the array or joins blocks a route from its pins, and its capacitance at the column's extracted 0.201 fF/um on metal2 and 0.278 fF/um on metal3; ``cells/wires.spice`` lumps it on each net of the top level, the decoder's predecoded and enable lines carry theirs in the decoder, the timer's copy of the predecoded line and its dummy word line take the longest predecoded line (13.4 fF) and the extracted wwl of 16 columns (31.2 fF, against 12 fF before), and the power gate's dummy bit line the extracted wbl (12.1 fF, against 8 fF). The block benches and the model's block benches take the same loads, and ``tests/test_floorplan.py`` checks that every copy matches the floorplan.
-     - Every row of ``signoff/linebank.toml`` at every corner in the CI run of commit efa1577, which met every row but the pattern's, whose low-mode run at sf_cold stopped early; the pattern's ten runs with the 10 ns pacer that followed (failure notes); the moves over 5 % are listed in ``README.md``.
+     - Every row of ``signoff/linebank.toml`` at every corner in the CI run of commit 29b8edb, which met all 35, with the pattern and sleep benches paced at 10 ns after the low-mode pattern run at sf_cold stopped early in the CI run of commit efa1577 (failure notes); the moves over 5 % are listed in ``README.md``.
    * - M5
      - The wake benches clocked the first read at a fixed time after sleep and never checked that an access ended.
      - serious

@@ -113,7 +113,7 @@ In the CI run of commit ca8b78c the core-wake bench's read at the first edge aft
 Pattern stopped at sf_cold with the floorplan's wire
 ----------------------------------------------------
 
-With the floorplan's wire on every periphery net, the low-mode pattern run at sf_cold stopped with "timestep too small" 4.43 us in, inside the window of the eleventh write, with no node named (CI run of commit efa1577); the other nine pattern runs passed. The same deck with itl4=40 stopped at the same point, so the Newton iteration limit was not the cause. With the pacer's period at 10 ns in place of 20 ns the run went through with 0 errors in 24 minutes of CPU, and a run at reltol=5e-4, not yet at its end after about as long, was stopped. The pattern and sleep benches now pace at 10 ns, which costs each low-mode pattern run a few minutes more.
+With the floorplan's wire on every periphery net, the low-mode pattern run at sf_cold stopped with "timestep too small" 4.43 us in, inside the window of the eleventh write, with no node named (CI run of commit efa1577); the other nine pattern runs passed. The same deck with itl4=40 stopped at the same point, so the Newton iteration limit was not the cause. With the pacer's period at 10 ns in place of 20 ns the run went through with 0 errors in 24 minutes of CPU, and a run at reltol=5e-4, not yet at its end after about as long, was stopped. The pattern and sleep benches now pace at 10 ns, which costs each low-mode pattern run a few minutes more. In the CI run of commit 29b8edb all ten pattern runs ended with 0 errors.
 
 Sign-off CPU over its budget
 ----------------------------

@@ -28,14 +28,14 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit efa1577, with an empty HOME, at the corner and sample that gave the worst value, with the floorplan's wire on the periphery. The column's configuration gave SIGNOFF PASS. The macro's gave SIGNOFF FAIL on one run: the low-mode pattern run at sf_cold stopped with "timestep too small" 4.43 us in, so both pattern rows have no value in that run, although the other nine pattern runs gave 0 errors (see the failure notes). The next commit paces the pattern and sleep benches at 10 ns in place of 20 ns; its pattern runs, made with ngspice alone from that run's decks with the pacer changed, are listed under "Pattern after the fix" below. Every other row was met.
+Every figure below is from one `.ci/run` on a clean clone of commit 29b8edb, with an empty HOME, at the corner and sample that gave the worst value, with the floorplan's wire on the periphery and the pattern and sleep benches paced at 10 ns. Both configurations gave SIGNOFF PASS: the macro's 35 rows and 2 planted faults, and the column's row, DRC, LVS and 2 planted faults.
 
 The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, with the floorplan's estimated wire on every net of the periphery (see Layout), which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench takes the first time point at which ready is above half supply after sleep falls as an event of ngspice's digital simulator, and its first clock edge follows 0.12 ns later in the same run: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, typical corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
-| Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 |  | bits |  | not measured |
+| Checkerboard, 16 inverse words written and read, half-selected cells kept, both modes, every corner | at most 0 | 0 | bits | tt mode=0 | met on the schematic |
 | Read access time, fast mode, VDD 1.08 V | at most 6 | 4.0944 | ns | ss_cold mode=0 temp=-20 vdd=1.08 | met on the schematic |
 | Read access time, low mode, VDD 0.72 V | at most 40 | 23.857 | ns | ss_cold mode=1 temp=-20 vdd_low=0.72 | met on the schematic |
 | Read access time, low mode, VDD 0.68 V | at most 60 | 35.367 | ns | ss_cold mode=1 temp=-20 vdd_low=0.68 | met on the schematic (stretch) |
@@ -143,46 +143,26 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `doc/` | the datasheet, the design review table, the notes on design failures, the crossing runs and the rule script |
 
-## Pattern after the fix
-
-The pattern runs of commit ac1916a, which paces the pattern and sleep benches at 10 ns, were made with ngspice alone from the decks of the CI run above with only the pacer's frequency changed, one core a run, and the sleep run the same way:
-
-| Run | Errors | CPU |
-|---|---|---|
-| tt, fast mode | 0 | 1205 s |
-| tt, low mode | 0 | 1580 s |
-| ss_cold, fast mode | 0 | 1251 s |
-| ss_cold, low mode | 0 | 1663 s |
-| ff_hot, fast mode | 0 | 1157 s |
-| ff_hot, low mode | 0 | 1499 s |
-| sf_cold, fast mode | 0 | 1255 s |
-| sf_cold, low mode | 0 | 1447 s |
-| fs_hot, fast mode | 0 | 1197 s |
-| fs_hot, low mode | 0 | 1593 s |
-| sleep, ff_hot, low mode, 0.8 V, 85 C | 0.812 uA (0.582 from vdd, 0.045 from vwl, 0.185 from vddl) | 434 s |
-
-No whole `.ci/run` of that commit was made in the time there was.
-
 ## CPU time
 
-CPU time of each bench's runs in the `.ci/run` of commit efa1577 (clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran; the model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The pattern and sleep rows give the runs of commit ac1916a listed above in place of that run's, whose low-mode pattern run at sf_cold stopped early. The sign-off runs of that run took 582 CPU minutes, and with the pattern and sleep runs of ac1916a they come to 634, against the 420 allowed (aim 300); the low-mode pattern runs also pass the 20 minutes allowed a run. The whole of `.ci/run` took 98.3 minutes of wall time (5900 s), longer than the 60 allowed; for its last hour the same machine also ran other simulations, the pattern runs above among them. The cuts that were tried are in the failure notes, and the miss stands in `signoff/pending`.
+CPU time of each bench's runs in the `.ci/run` of commit 29b8edb (clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran. The model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The sign-off runs took 607 CPU minutes, against the 420 allowed (aim 300), and every low-mode pattern run took more than the 20 minutes allowed a run. The whole of `.ci/run` took 82.4 minutes of wall time and 619 minutes of user CPU, against the 60 minutes allowed on 8 cores. Three short tt runs of the snm, write and column benches ran on the same machine during its first quarter hour. The cuts that were tried are in the failure notes, and the miss stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern (ac1916a) | 10 | 22.5 min | 27.7 min (ss_cold, low mode) | 230.8 min |
-| wake | 20 | 366 s | 421 s (fs_hot, low mode, -20 C) | 121.6 min |
-| read | 30 | 143 s | 162 s (ss_cold, fast mode, -20 C) | 71.3 min |
-| write | 300 | 9.8 s | 12.5 s | 49.2 min |
-| backtoback | 3 | 13.8 min | 13.8 min (ss_cold, fast mode) | 41.0 min |
-| model | 10 | 205 s | 229 s (ss_cold, -20 C) | 34.3 min |
-| corewake | 60 | 29.5 s | 32.9 s (sf_cold, sample 24) | 29.5 min |
-| read_margin | 120 | 11.2 s | 15.3 s | 22.5 min |
-| power | 1 | 9.9 min | | 9.9 min |
-| powerup | 10 | 51.9 s | 60.9 s (ss_cold, low mode) | 8.7 min |
-| sleep (ac1916a) | 1 | 7.2 min | | 7.2 min |
-| model_blocks | 4 | 73 s | 76 s | 4.9 min |
-| snm | 300 | 0.3 s | 0.4 s | 1.5 min |
-| flow | 1 | 81 s | | 1.3 min |
+| pattern | 10 | 21.5 min | 26.2 min (ss_cold, low mode) | 217.0 min |
+| wake | 20 | 349 s | 394 s (fs_hot, low mode, -20 C) | 117.0 min |
+| read | 30 | 147 s | 162 s (ss_cold, fast mode, -20 C) | 73.3 min |
+| write | 300 | 8.6 s | 11.4 s | 43.1 min |
+| backtoback | 3 | 13.7 min | 14.2 min (ss_cold, low mode) | 41.6 min |
+| model | 10 | 209 s | 222 s (ss_cold, -20 C) | 34.7 min |
+| corewake | 60 | 26.1 s | 30.7 s (sf_cold, sample 7) | 25.8 min |
+| read_margin | 120 | 11.9 s | 15.0 s | 23.9 min |
+| power | 1 | 10.3 min | | 10.3 min |
+| powerup | 10 | 46.0 s | 54.1 s (ss_cold, low mode) | 7.7 min |
+| sleep | 1 | 5.6 min | | 5.6 min |
+| model_blocks | 4 | 63 s | 66 s | 4.2 min |
+| snm | 300 | 0.3 s | 0.7 s | 1.7 min |
+| flow | 1 | 58 s | | 1.0 min |
 | logic | 1 | under 1 s | | |
 
-The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the previous landing's run; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
+The pattern's ten runs took 1073 to 1571 s, the fast-mode runs 1073 to 1169 s and the low-mode runs 1409 to 1571 s. The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the CI run of commit 836aea3; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
