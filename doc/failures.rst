@@ -126,3 +126,18 @@ The sign-off runs of commit 836aea3 took 581 CPU minutes against the 420 allowed
 - The wake and core-wake benches take ready's crossing as a digital event and run once, in place of stopping at the crossing and running again from the start: wake runs took 309 to 344 s against 354 to 418 s at ss_cold and 321 to 381 s against 364 to 441 s at tt, and a core-wake sample at ss_cold 24.8 s against 31.9 s on average over the 30 samples, with 0 errors. The wake figures moved by at most 0.11 % (at ss_cold 6.4635 ns to 6.4708 ns at 1.08 V, -20 C, and 36.138 ns to 36.162 ns at 0.72 V, -20 C; at tt 5.1119 ns to 5.1066 ns and 20.667 ns to 20.669 ns). Adopted.
 
 The benches that run the sequencer as transistors spend their time points on the accesses themselves. A low-mode read at ss, -20 C, 0.72 V took 1067 accepted and 335 rejected time points with 5312 Newton iterations in 140 s, and only about 180 of its accepted points sit at the 0.5 ns step limit in quiet stretches. A fast-mode back-to-back run at ss_cold took 5426 accepted and 2490 rejected points, about 600 an access, with 30447 iterations in 796 s, and a fast-mode wake run 2355 and 994 in 351 s, about 400 an access. Each point costs about 0.1 s, nearly all of it in the devices of the array and the periphery. The extracted column's capacitors add about a tenth (its read deck run for 80 ns took 11.9 s of CPU extracted against 10.9 s as schematic). The remaining cost is set by the number of accesses, corners and samples that the rows ask for, so the budget stays open in ``signoff/pending``.
+
+Read bit line pulled down by the virtual ground
+-----------------------------------------------
+
+The first compact cell, 2.9 um by 2.95 um, placed the VG track beside RBL with no track between them, which gave 14 fF of coupling between the two lines in the extracted column. VG falls by a full supply just before the read word line rises, while RBL floats at its precharge level, and it pulled RBL from 1.2 V to 0.65 V in the column bench at tt, under the sense trip of 0.62 V, so the column's read time of 0.056 ns measured a bit line that was already low. The first drawn column had kept a vss strap between the two tracks for this reason. In commit 087c32a the vss track runs between VG and RBL again, which widens the compact cell to 3.31 um (9.67 um²) and cuts the coupling to 0.46 fF. RBL then holds 1.198 V until the word line rises, and the column bench reads in 0.454 ns at tt and 0.747 ns at ss_cold (``signoff run`` of ``signoff/column.toml``).
+
+Write-path restore out of the model bench's time
+------------------------------------------------
+
+With the compact column, wwlb carries 143 fF in place of 73 fF, and at ss_cold in fast mode it came back to 90 % of its supply 1.0 ns after the second write's select fell, later than the model's write-path bench ran (0.94 ns past that edge), so the bench stopped with no restore time (``signoff sim`` of bench model_blocks at every corner). The same run showed that the bench's bit-line restore was taken from the first rise of wbl in the run, which came in the first write, since wwlb falling beside wbl now pulls it under 90 % for a moment. In commit 087c32a the bench runs a whole period past the second write and takes both restores from the last rise of wbl and of wwlb. With the compact column's loads and these measures, the model's restore times at ss_cold are 2.72 ns in fast mode and 14.27 ns in low mode, against 2.68 ns and 14.78 ns before.
+
+Write bit lines above the wake bench's start level at ss_cold
+-------------------------------------------------------------
+
+In the CI run of commit 087c32a, with the compact column, the low-mode wake run at ss_cold, -20 C, 0.72 V printed no cell or read figures, because all 16 write bit lines stood above 5 % of the supply when sleep fell, the level under which the bench takes the periphery as discharged. Every other wake run and every other row was met. The compact column's write bit line carries 20.9 fF in place of 12.1 fF, and in sleep nothing but leakage sets its level; the same deck run to the fall of sleep with the level printed (ngspice alone, after that CI run) put wbl0 at 45.7 mV after 137 ns of sleep and still at 45.7 mV when sleep fell at 300 ns, and wbl5 at 46.5 mV, against the bench's 36 mV, while rbl and vddp stood near 0. The write bit lines therefore settle above the bench's level rather than fall too slowly, which points at cells holding a one that leak into a floating write bit line through M9. Not yet mended. Either the bench takes the write bit lines as settled where they stop moving, with the level printed, or the design pulls them to ground in sleep, which the plan for deep sleep weighs against the leakage through M9.
