@@ -115,7 +115,7 @@ Operating conditions
      - -20 to 85 C
      - -20 to 85 C
 
-No node of the macro exceeds 1.32 V. Only vwl and the lines that it drives rise above vdd, and only in low mode, so no device exceeds its rating in either mode.
+Every supply and every driven line stays at or below 1.32 V. Only vwl and the lines that it drives are driven above vdd, and only in low mode. Nodes that no device drives are coupled past the rails while a word line moves. In fast mode at 1.32 V the node between a cell's read buffer and its read access device rises above 1.32 V in each unselected column of the row being read, and q of a cell just written with a 0 falls below vss as its write word line falls, as does an internal node of the sequencer's flip-flop that marks the end of the window.
 
 The figures of this datasheet hold under the conditions of the project's testbenches. Each input is driven through 200 ohm with 100 ps edges, each q output is loaded with 10 fF, and each supply is fed through 0.5 ohm. ce changes half a clock period before the edge that samples it, and a, we and d change only at edges that start no access.
 
