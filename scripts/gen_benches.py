@@ -140,6 +140,32 @@ def tran(end, limit=STEP_LIMIT, uic=False):
 # capacitor (the extracted cells, q's load) or a switch, and these benches check every cell.
 
 
+# the macro with its supplies, static pins, references and q loads
+
+RESET_AT_START = "pwl(0 {rst_start*vpin} {2*per} {rst_start*vpin} {2*per+tr} {vpin})"
+
+
+def macro_top(reset=RESET_AT_START):
+    """Top level of every macro bench. rst_n's default source is low for two periods where the deck
+    sets rst_start to 0 and high throughout where it sets 1."""
+    out = ["* supplies"]
+    for name, level in (("vdd", "vcell"), ("vwl", "vwlv"), ("vddl", "vcell")):
+        out += [f"vsup_{name} sup_{name} 0 {{{level}}}", f"rsup_{name} sup_{name} {name} 0.5"]
+    out += ["", "* static pins",
+            "vsrc_mode src_mode 0 {mode*vpin}", "rsrc_mode src_mode mode {rsrc}",
+            f"vsrc_rst src_rst 0 {reset}", "rsrc_rst src_rst rst_n {rsrc}",
+            "", "* references"]
+    for name, value in (("per", "per"), ("hold", "hold"), ("half", "vcell/2"), ("vcell", "vcell"), ("vwl", "vwlv")):
+        out.append(f"vref_{name} ref_{name} 0 {{{value}}}")
+    out += ["", "xdut clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 mode sleep rst_n ready vdd vwl vddl 0 linebank"]
+    out += [f"cq{bit} q{bit} 0 10f" for bit in range(4)]
+    return "\n".join(out) + "\n"
+
+
+def macro():
+    return HEADER + "\n" + macro_top()
+
+
 # pattern
 
 HELD = 7
@@ -588,6 +614,99 @@ def powerup():
     return "\n".join(out) + "\n"
 
 
+# power-up with rst_n high and a select set, then a reset and accesses from ready
+
+POWERON_IDLE = 6
+# the read select of word 0 powers up set while ended and alive power up low, which leaves busy
+# high with the core's outputs isolated; each node is held through the operating point
+POWERON_STATE = [("xrsel0.net5", "vcell"), ("xrsel0.net2", "0"), ("xended.net5", "0"), ("xended.net2", "vcell"),
+                 ("xalive.qint", "0"), ("xalive.qint_b", "vcell")]
+POWERON_WRITE = (9, 0, 0b0110)
+POWERON_PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] \
+    + ["mode", "sleep", "rst_n", "ready"] + [f"q{bit}" for bit in range(4)]
+
+
+def poweron_accesses():
+    row, word, data = POWERON_WRITE
+    address = row << 2 | word
+    return [Cycle(ce=1, we=1, address=address, data=data),
+            Cycle(ce=1, we=0, address=address, data=data, checks=[(data >> b) & 1 for b in range(4)])]
+
+
+def poweron_final(row, column):
+    written_row, written_word, data = POWERON_WRITE
+    if (row, column % WORDS) == (written_row, written_word):
+        return (data >> (column // WORDS)) & 1
+    return checkerboard(row, column)
+
+
+def poweron():
+    """Supplies up from the start with rst_n high, sleep low, the clock running and ce low, the
+    core's state from the operating point but for a read select set with ended and alive low. After
+    POWERON_IDLE idle edges rst_n rises where the inputs of a write have been set up for half a
+    period, having fallen 1.75 periods before, and the write and a read of its word follow at the
+    first edges after ready. The pins, ready and q are written out for the timed model's run under
+    the same pins."""
+    accesses = poweron_accesses()
+    first = accesses[0]
+    before = [Cycle(ce=0) for _ in range(POWERON_IDLE)] + [Cycle(ce=1, we=first.we, address=first.address,
+                                                                  data=first.data, edge=False)]
+    text, line = ready_sources(before, accesses)
+    release = line.edges[-1]
+    reset = "pwl(0 {vpin} {treset} {vpin} {treset+tr} 0 {twake} 0 {twake+tr} {vpin})"
+    out = [HEADER, "", f".param twake='{release[0]}*per + {release[1]}*hold'", ".param treset='twake - 1.75*per'",
+           f".param tstop='twake + {READY_BUDGET + len(accesses)}*per'",
+           "vref_twake ref_twake 0 {twake}", "vref_treset ref_treset 0 {treset}", "vref_tstop ref_tstop 0 {tstop}",
+           "", macro_top(reset), "* pins", text]
+    out += ["* checkerboard"] + initial_state(checkerboard)
+    out += ["", "* core state held through the operating point"]
+    out += [f".ic v(xdut.xseq.xcore.{name})={{{level}}}" for name, level in POWERON_STATE]
+    out += ["", ".tran {per/40} {tstop} 0 {" + STEP_LIMIT + "}",
+            save("v(ref_twake) v(ref_treset) v(ref_tstop) v(xdut.rd) v(xdut.wden)",
+                 " ".join(f"v({pin})" for pin in POWERON_PINS), all_cells()), ""]
+    out += control_head()
+    out += ["let twake = v(ref_twake)[0]", "let treset = v(ref_treset)[0]", "let tstop = v(ref_tstop)[0]",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "wrdata poweron_pins.txt v(ref_half) " + " ".join(f"v({pin})" for pin in POWERON_PINS),
+            "meas tran hang max v(ready) from=0 to=$&treset",
+            "let ready_hang_mv = hang*1e3",
+            'echo "ready_hang_mv = $&ready_hang_mv"']
+
+    # accesses from the edge at ready, as in the wake bench
+    out += ["let cell_errors = 0", "let checks = 0", "let access_errors = 0", "let ended = 0",
+            "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
+            "meas tran first_edge when v(clk)=$&half rise=1 td=$&twake",
+            "let ready_ns = (ready_at - twake)*1e9",
+            "meas tran ready_least min v(ready) from=$&first_edge to=$&tstop",
+            "if ready_least lt half",
+            "  let access_errors = access_errors + 1",
+            '  echo "ready fell after its rise"',
+            "end"]
+    for index, cycle in enumerate(accesses):
+        phase = "wden" if cycle.we else "rd"
+        out += [f"let t = first_edge + {index}*per - per/4",
+                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
+                f"if end{index} lt per",
+                "  let ended = ended + 1",
+                "else",
+                f'  echo "access {index} did not end within its period"',
+                "end"]
+    out += cell_checks(poweron_final)
+    out.append(sample_before(f"first_edge + {len(accesses)}*per"))
+    out += read_checks(range(4), accesses[-1].checks, "access_errors")
+    expected = ROWS * COLUMNS + 4
+    out += [f"let access_errors = access_errors + {len(accesses)} - ended",
+            'echo "ready_ns = $&ready_ns"',
+            f"if checks = {expected}",
+            "  let reset_errors = access_errors + cell_errors",
+            '  echo "reset_errors = $&reset_errors"',
+            "else",
+            f'  echo "only $&checks of {expected} checks ran"',
+            "end",
+            ".endc"]
+    return "\n".join(out) + "\n"
+
+
 # active power
 
 POWER_PAIRS = 6
@@ -731,8 +850,8 @@ def cosim(top):
     return "\n".join(out) + "\n"
 
 
-INCLUDES = {"pattern": pattern, "backtoback": backtoback, "read": read, "wake": wake, "powerup": powerup,
-            "power": power, "sleep": sleep}
+INCLUDES = {"macro": macro, "pattern": pattern, "backtoback": backtoback, "read": read, "wake": wake,
+            "powerup": powerup, "poweron": poweron, "power": power, "sleep": sleep}
 
 
 def main(folder="benches", top="cells/linebank.spice"):
