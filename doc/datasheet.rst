@@ -67,7 +67,7 @@ Pins
      - High retains the cells and switches the periphery off. Changed only while no access is in progress.
    * - rst_n
      - input
-     - Asynchronous reset, active low. Clears the sequencer, the pin registers and q.
+     - Asynchronous reset, active low. Clears the sequencer, the pin registers and q. Must be low, or sleep high, while the supplies come up.
    * - ready
      - output
      - High when the periphery is powered and restored, the sequencer's core is out of reset and idle, and an access may start at the next edge.
@@ -222,7 +222,9 @@ While sleep is high, vddp, vwlp and the sequencer core's supply vddc are switche
 Reset
 ~~~~~
 
-rst_n is asynchronous and active low. It clears the sequencer's core, the pin registers and q, and holds ready low. The cells are not cleared, and after power-up they hold no defined data until they are written. The macro testbenches start with the supplies up and rst_n low for two clock periods, except the wake testbench, which starts in sleep without a reset. A write cut short by reset or by sleep before the cell has flipped can leave the word corrupted.
+rst_n is asynchronous and active low. It clears the sequencer's core, the pin registers and q, and holds ready low. The cells are not cleared, and after power-up they hold no defined data until they are written. A write cut short by reset or by sleep before the cell has flipped can leave the word corrupted.
+
+rst_n must be low, or sleep high, while the supplies come up, and until they are within their operating range. The sequencer's core has no clear of its own at power-up. With sleep low its header is on, so its supply rises with vddl and its detector lets it go at once, and its flops start in any state. A core that starts with a read or write select set and its window flop clear stays busy with its outputs held off, so no access ends and ready stays low until rst_n falls or sleep rises. The power-up testbench starts the macro in that state with rst_n high, resets it after six idle clock edges, and then writes a word and reads it at the first edges after ready (rows ``poweron_model`` and ``poweron_reset_accesses``). The other macro testbenches start with the supplies up and rst_n low for two clock periods, or in sleep without a reset.
 
 Misuse
 ~~~~~~
@@ -248,6 +250,9 @@ The conditions below break the rules above. The timed model reports each of them
    * - sleep changed during an access
      - Not simulated. A write in progress can be lost.
      - sleep changed during an access
+   * - rst_n high and sleep low while the supplies come up, with no reset after
+     - The core's flops start in any state. One that starts with a select set and its window flop clear holds ready low until rst_n falls or sleep rises.
+     - no reset since power-up, state unknown until rst_n is low or sleep high
    * - sleep or mode unknown, or we unknown at an accepted edge, while rst_n is high: any unknown in the sequencer's state
      - Not simulated.
      - state unknown with rst_n high
@@ -341,7 +346,9 @@ With Icarus the model is compiled as follows, with ``rtl`` on the include path. 
 
 The parameter file of each corner is written by the model testbench (``scripts/model_bench.py``) in every sign-off run. At each corner and temperature of the row that compares the model with the transistors, it simulates the sequencer, the read and write paths and the wake path as transistors, writes the delays to ``linebank_timing_CORNER.svh`` in that run's folder, and then compares the model's fast-mode read with the transistor macro's. The file's first line names the script, the run (the environment variable ``MODEL_RUN``, for example "CI run of commit abc1234", or "a signoff run" where it is unset), the corner, the supplies and the temperature. The files that a run left are listed under Model parameter files in the results. The committed files ``rtl/linebank_timing_tt.svh``, ``_ss_cold``, ``_ff_hot``, ``_sf_cold`` and ``_fs_hot`` were written by ``signoff sim`` runs of bench model on 2026-12-25, each at its corner's own supplies and temperature (tt at 1.2 V and 0.8 V, 25 C; ss_cold and sf_cold at 1.08 V and 0.72 V, -20 C; ff_hot and fs_hot at 1.32 V and 0.88 V, 85 C), as their first lines say.
 
-Time zero is a power-on in the model: the core's supply and the ready detector start low and come up after their wake delays, with the sequencer's core held clear until its supply is up. A bench may therefore hold rst_n low from time zero, with the clock running or stopped, or start with rst_n high and never reset; ready rises once both supplies are up and the core is idle. Wherever the sequencer's state is unknown while rst_n is high and sleep is not, the model prints one message, triggers ``misused`` and makes q unknown, as for a misuse.
+Time zero is a power-on in the model. The periphery's supplies and the ready detector start low and come up after their wake delays, but the sequencer's state is unknown from time zero until rst_n is low or sleep is high, as the circuit's is. Until then ready and q are unknown, and the model prints its message for a start without a reset. A bench therefore holds rst_n low from time zero, with the clock running or stopped, or starts in sleep, and ready rises once the supplies are up, the reset is over and the core is idle. Wherever the sequencer's state is unknown while rst_n is high and sleep is not, the model prints one message, triggers ``misused`` and makes q unknown, as for a misuse.
+
+The power-up testbench runs the model under the pins of its transistor run, from time zero, and compares ready and q at every fall of clk: before the reset each level that the model gives must be the transistors', and after it every level must be given and match.
 
 |model|
 

@@ -204,5 +204,23 @@ The failing cases are the review's own runs, as it reports them.
    * - M8
      - With rst_n held low from time zero by a declaration initializer, ``ended`` was never cleared in simulation, and every access was ignored with no message.
      - serious
-     - The core's clears are combinational processes (``always_comb``), which run once at time zero, so a reset held from the start reaches every flop. The model prints a message and drives q unknown whenever the sequencer's state is unknown with rst_n high, and its supplies start low at time zero as at power-on.
-     - ``tests/rtl/linebank_reset_zero_tb.sv`` in bench ``logic`` (row ``logic_bench``): six benches that set every pin at its declaration, reset held from time zero with the clock running, stopped low and stopped high, no reset at all, a reset between accesses and an unknown we, each writing 1010 to address 37 and reading it back.
+     - The core's clears are combinational processes (``always_comb``), which run once at time zero, so a reset held from the start reaches every flop. The model prints a message and drives q unknown whenever the sequencer's state is unknown with rst_n high.
+     - ``tests/rtl/linebank_reset_zero_tb.sv`` in bench ``logic`` (row ``logic_bench``): six benches that set every pin at its declaration, reset held from time zero with the clock running, stopped low and stopped high, a start without a reset (state unknown until a later reset), a reset between accesses and an unknown we, each writing 1010 to address 37 and reading it back.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - At power-up with rst_n high, a core starting with a select set and ``ended`` low holds ready low, while the model came up.
+     - serious
+     - rst_n low or sleep high at power-up; model state unknown until then.
+     - Row ``poweron_model``.

@@ -141,3 +141,10 @@ Write bit lines above the wake bench's start level at ss_cold
 -------------------------------------------------------------
 
 In the CI run of commit 087c32a, with the compact column, the low-mode wake run at ss_cold, -20 C, 0.72 V printed no cell or read figures, because all 16 write bit lines stood above 5 % of the supply when sleep fell, the level under which the bench takes the periphery as discharged. Every other wake run and every other row was met. The compact column's write bit line carries 20.9 fF in place of 12.1 fF, and in sleep nothing but leakage sets its level; the same deck run to the fall of sleep with the level printed (ngspice alone, after that CI run) put wbl0 at 45.7 mV after 137 ns of sleep and still at 45.7 mV when sleep fell at 300 ns, and wbl5 at 46.5 mV, against the bench's 36 mV, while rbl and vddp stood near 0. The write bit lines therefore settle above the bench's level rather than fall too slowly, which points at cells holding a one that leak into a floating write bit line through M9. Not yet mended. Either the bench takes the write bit lines as settled where they stop moving, with the level printed, or the design pulls them to ground in sleep, which the plan for deep sleep weighs against the leakage through M9.
+
+Timed model that came up where the circuit hangs
+------------------------------------------------
+
+The sequencer's core has no clear at power-up. cgood compares vddc with vddl, and with sleep low the core's header is on, so vddc follows vddl up and cgood rises with them. A select flop that powers up set while ``ended`` is low keeps ``busy`` high, so ``idle`` is low and the ``alive`` latch stays closed. With ``alive`` low the isolation holds wlreq off, so no word line rises, done never comes, ``ended`` never sets and the select never clears, and ready waits for ``alive`` until rst_n falls or sleep rises. The timed model started cgood at 0 at time zero and raised it after the core's wake delay, which cleared the model's core, so the model showed a working macro where the transistors hung. Every macro bench had started with rst_n low or in sleep, where cgood holds the core clear, and a supply ramp simulated from 0 V brings every flop up alike. In the power-up bench at tt, which starts the core with the read select of word 0 set and ``ended`` and ``alive`` low (``signoff sim`` of bench poweron on commit d77c66e), the transistors held ready at 0.013 mV until rst_n fell, while the model raised ready 1.3 ns after time zero, 4 wrong levels at the falls of clk before the reset. After the reset ready rose in 1.04 ns, and the write and read that followed were right on both.
+
+A clear at power-up in the circuit would need a detector of vddl's own rise that works at every ramp rate and draws almost nothing in sleep, where vddl's share is 0.185 uA of the macro's 0.812 uA (CI run of commit 29b8edb), so the circuit is kept and rst_n must be low, or sleep high, while the supplies come up. The model's cgood now falls only with sleep, so the sequencer's state stays unknown from time zero until rst_n is low or sleep is high, with ready and q unknown and one message. The same bench then gave no wrong level and one message (``signoff sim`` of bench poweron at tt with the changed model).

@@ -140,6 +140,14 @@ module linebank #(
     // waits 1 ps, and an inertial delay drops the shorter ones.
     assign #0.001 lost_settled = lost;
 
+    // rst_n low or sleep high since time zero
+    logic cleared = 1'b0;
+
+    initial begin
+        wait (rst_n === 1'b0 || sleep === 1'b1);
+        cleared = 1'b1;
+    end
+
     // misuse
     logic ready_misuse, window_misuse;
     logic unknown = 1'b0;
@@ -185,7 +193,11 @@ module linebank #(
     end
 
     always @(posedge lost_settled) begin
-        $display("%0.3f ns: %m: state unknown with rst_n high, q unknown", $realtime);
+        if (cleared)
+            $display("%0.3f ns: %m: state unknown with rst_n high, q unknown", $realtime);
+        else
+            $display("%0.3f ns: %m: no reset since power-up, state unknown until rst_n is low or sleep high, q unknown",
+                     $realtime);
         -> misused;
     end
 

@@ -80,13 +80,17 @@ module linebank_analog #(
 
     assign #(header_wake, 0) headers_up = ~sleep & powered;
     assign #(line_wake, 0) pgood = headers_up;
-    assign #(core_wake, 0) cgood = ~sleep & powered;
 
-    // Time zero is a power-on, so pgood and cgood start at 0 rather than unknown. The supplies
-    // switch on behind a zero delay, once the delays of the starting mode are set, since those
-    // are still 0 when the assignments above first run.
+    // Time zero is a power-on, so pgood starts at 0 rather than unknown. The supplies switch on
+    // behind a zero delay, once the delays of the starting mode are set, since those are still 0
+    // when the assignments above first run.
     initial
         #0 powered = 1'b1;
+
+    // The core's detector compares vddc with vddl, which rise together at a power-on with sleep
+    // low, so cgood clears the core only on a wake from sleep. After a power-on the core's state
+    // stays unknown until rst_n falls or sleep rises.
+    assign #(core_wake, 0) cgood = ~sleep;
 
     // addressed word line and the timer's dummy line, which rise and fall together
     logic raised, line;

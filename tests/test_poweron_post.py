@@ -205,3 +205,22 @@ def test_run_without_pins_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0 and "model_errors" not in result.stdout
 
+
+
+# the timed model under synthetic pins, no access
+
+def test_model_matches_transistors_that_hang_until_the_reset(tmp_path):
+    write(tmp_path, waveform())
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["model_errors"] == 0
+    assert found["model_checks"] == 5 * 9
+    assert found["model_reports"] == 1
+
+
+def test_model_counts_a_q_bit_that_the_transistors_set(tmp_path):
+    write(tmp_path, waveform(q_after_reset=(0, 1, 0, 0)))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["model_errors"] == 3

@@ -11,7 +11,8 @@ module linebank_reset_zero_case #(parameter int PATTERN = 0) (
     localparam logic [3:0] WORD = 4'b1010;
 
     // Every pin is set where it is declared, as in a chip's bench, so none has an edge at time
-    // zero. Case 1 never resets; cases 2 and 5 start with the clock stopped, low and high.
+    // zero. Case 1 starts without a reset, which leaves the state unknown until its first reset;
+    // cases 2 and 5 start with the clock stopped, low and high.
     logic       clk = PATTERN == 5;
     logic       ce = 1'b0;
     logic       we = 1'b0;
@@ -94,6 +95,15 @@ module linebank_reset_zero_case #(parameter int PATTERN = 0) (
                 running = 1'b1;
             end
         end
+
+        // no reset since power-up: ready and q unknown, one report, until a reset
+        if (PATTERN == 1) begin
+            #(WAKE_LIMIT);
+            check(ready === 1'bx, $sformatf("ready=%b without a reset since power-up, expected x", ready));
+            check(q === 4'bxxxx, $sformatf("q=%b without a reset since power-up, expected xxxx", q));
+            check(reports == 1, $sformatf("%0d reports without a reset since power-up, expected one", reports));
+            pulse_reset_stopped();
+        end
         expect_ready("after power-up");
 
         access(1'b1, WORD);
@@ -125,7 +135,7 @@ module linebank_reset_zero_case #(parameter int PATTERN = 0) (
             check(q === ~WORD, $sformatf("q=%b after the reset, expected %b", q, ~WORD));
             check(reports == 1, $sformatf("%0d reports, expected one", reports));
         end else
-            check(reports == 0, $sformatf("%0d misuse reports from legal stimulus", reports));
+            check(reports == (PATTERN == 1), $sformatf("%0d misuse reports, expected %0d", reports, PATTERN == 1));
     end
 
 endmodule

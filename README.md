@@ -20,7 +20,7 @@ linebank is a 256-bit static RAM macro on IHP SG13G2 for the line buffer of a du
    wwlbdriver x4 on vwl, vgctl x4, powergate (headers, clamps, ready), seqgate (core header)
 ```
 
-The sequencer's flops and access logic sit in a core on their own supply, vddc, behind a header in `seqgate` that turns off in sleep. The output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up, and every one of its outputs into blocks that stay powered is forced low until an `alive` latch in the core reports it out of reset, with the release through to its select registers, and idle. ready waits for that latch as well as for the periphery's supplies, so an access may start at the first edge after ready. The core takes no constant from a tie cell.
+The sequencer's flops and access logic sit in a core on their own supply, vddc, behind a header in `seqgate` that turns off in sleep. The output latches, the isolation gates and the ready gate stay on vddl. The core is held clear while sleep is high and until a detector sees vddc back up, and every one of its outputs into blocks that stay powered is forced low until an `alive` latch in the core reports it out of reset, with the release through to its select registers, and idle. ready waits for that latch as well as for the periphery's supplies, so an access may start at the first edge after ready. The core takes no constant from a tie cell. It has no clear of its own at power-up, since with sleep low vddc rises with vddl, so rst_n must be low, or sleep high, while the supplies come up. The timed model keeps the sequencer's state unknown until then.
 
 One column of 16 cells with its RBL precharge, WBL pull-up and VG switch is drawn by `scripts/draw_column.py` from the kit's device PCells, and every macro bench simulates its extracted netlist (capacitance only). The bit cell alone is written as well, and the SNM and write benches simulate its extraction.
 
@@ -71,6 +71,13 @@ The macro's benches simulate the drawn column's extracted netlist (capacitance o
 | Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.181 |  | ss_cold vdd=1.08 | met on the schematic |
 | Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.3508 |  | ff_hot vdd_low=0.72 | met on the schematic |
 
+The two rows of a power-up with rst_n high were added after that run. Their figures are from `signoff sim` of bench poweron at tt with the timed model that keeps the sequencer's state unknown until a reset. In that run ready stayed at 0.013 mV until rst_n fell and rose 1.04 ns after its release, and the model gave one message for the start without a reset.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Power-up with rst_n high, sleep low and the core's read select set with ended and alive low, then a reset and a write and its read at the first edges after ready: ready and q bits at the falls of clk where the timed model under the same pins gives a level unlike the transistors', or none once rst_n has fallen | at most 0 | 0 |  | tt | met on the schematic |
+| As poweron_model, on transistors: after the reset, accesses that did not end before the next edge, ready falling after it rose, wrong bits of the read and cells lost | at most 0 | 0 |  | tt | met on the schematic |
+
 The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
 | Row | Limit | Worst | Unit | Where | Status |
@@ -116,7 +123,7 @@ The rest of the macro is not drawn yet. Its floorplan is drawn to scale instead 
 | q[3:0] | output | Read data, valid from the access time after a read's edge until the next read's edge, held in sleep, 0 after reset. |
 | mode | input | Low for fast mode, high for low mode. Changed only while idle. |
 | sleep | input | High keeps the cells and switches the periphery off. Changed only while idle. |
-| rst_n | input | Asynchronous reset, active low. |
+| rst_n | input | Asynchronous reset, active low. Must be low, or sleep high, while the supplies come up. |
 | ready | output | High when the periphery is powered, the sequencer's core is out of reset and idle, and an access may start at the next edge. |
 | vdd, vwl, vddl, vss | supply | Cells and periphery; word-line supply (vdd, or vdd + 0.1 V in low mode); sequencer; ground. |
 
@@ -133,7 +140,7 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 | `scripts/logic_bench.sh`, `tests/rtl/` | the sequencer's reset test, the self-checking bench of the timed model and the model's reset from time zero, in Icarus (bench `logic`) |
 | `flow/`, `scripts/flow_bench.sh` | the sequencer through the stock OpenROAD flow at the kit's slow and fast libraries (bench `flow`, `make flow`) |
 | `scripts/datasheet.py` | the datasheet's results and curves (`make datasheet`, `make datasheet-runs`) |
-| `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block; `wake.sp` clocks its accesses from ready, `powerup.sp` wakes a core tilted to power up in a write, `corewake.sp` wakes the sequencer alone with mismatch (`scripts/stimulus.py` writes the pins' sources) |
+| `benches/` | ngspice decks; the `.inc` files are written by `scripts/gen_benches.py`; `benches/blocks/` holds one design bench a block; `wake.sp` clocks its accesses from ready, `powerup.sp` wakes a core tilted to power up in a write, `corewake.sp` wakes the sequencer alone with mismatch, `poweron.sp` starts the macro with rst_n high and a select set and then resets it, and `poweron_post.py` runs the timed model under that run's pins (`scripts/stimulus.py` writes the pins' sources) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the scripts and the generated checks, and the sequencer's Icarus testbenches |
 | `scripts/draw_column.py`, `scripts/plot_column.py` | the column's layout (`make layout`, into `build/gds/`) and its picture `doc/column.png` (`make plot`) |
@@ -164,5 +171,6 @@ CPU time of each bench's runs in the `.ci/run` of commit 29b8edb (clean clone, e
 | snm | 300 | 0.3 s | 0.7 s | 1.7 min |
 | flow | 1 | 58 s | | 1.0 min |
 | logic | 1 | under 1 s | | |
+| poweron | 1 | 440 s | | 7.3 min, from `signoff sim` at tt, not in that CI run |
 
 The pattern's ten runs took 1073 to 1571 s, the fast-mode runs 1073 to 1169 s and the low-mode runs 1409 to 1571 s. The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the CI run of commit 836aea3; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
