@@ -103,8 +103,7 @@ def stimulus(columns):
     out += [f"logic [5:0] a = 6'b{address};", f"logic [3:0] d = 4'b{data};", "", "initial begin"]
     changes = []
     for pin in INPUTS:
-        target = f"a[{pin[1:]}]" if pin[0] == "a" and pin[1:].isdigit() else pin
-        target = f"d[{pin[1:]}]" if pin[0] == "d" and pin[1:].isdigit() else target
+        target = f"{pin[0]}[{pin[1:]}]" if pin[0] in "ad" and pin[1:].isdigit() else pin
         changes += [(ps(t), target, value) for t, value in crossings(times, columns[f"v({pin})"], half)]
     changes.sort()
     now = 0

@@ -460,6 +460,31 @@ def wake_accesses():
             Cycle(ce=1, we=0, address=row << 2 | word, data=data, checks=[(data >> b) & 1 for b in range(4)])]
 
 
+def from_ready(accesses):
+    """Checks of accesses clocked from the edge at ready: each must end (rd or wden low) before the
+    next edge, and ready stays high. ended counts the accesses that ended."""
+    out = ["let cell_errors = 0", "let checks = 0", "let access_errors = 0", "let ended = 0",
+           "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
+           "meas tran first_edge when v(clk)=$&half rise=1 td=$&twake",
+           "let ready_ns = (ready_at - twake)*1e9",
+           "let edge_ns = (first_edge - ready_at)*1e9",
+           "meas tran ready_least min v(ready) from=$&first_edge to=$&tstop",
+           "if ready_least lt half",
+           "  let access_errors = access_errors + 1",
+           '  echo "ready fell after its rise"',
+           "end"]
+    for index, cycle in enumerate(accesses):
+        phase = "wden" if cycle.we else "rd"
+        out += [f"let t = first_edge + {index}*per - per/4",
+                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
+                f"if end{index} lt per",
+                "  let ended = ended + 1",
+                "else",
+                f'  echo "access {index} did not end within its period"',
+                "end"]
+    return out
+
+
 def wake():
     """Sleep from the start, every switched node discharged, ce high throughout, q preset to ones;
     wake, then a read at the edge where ready crosses half supply, of a word farthest from the
@@ -497,26 +522,8 @@ def wake():
     for bit in range(4):
         out.append(f"let preset = preset + (v(q{bit})[k] gt half)")
 
-    # accesses from the edge at ready; each must end before the next edge, and ready stays high
-    out += ["let cell_errors = 0", "let checks = 0", "let access_errors = 0", "let ended = 0",
-            "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
-            "meas tran first_edge when v(clk)=$&half rise=1 td=$&twake",
-            "let ready_ns = (ready_at - twake)*1e9",
-            "let edge_ns = (first_edge - ready_at)*1e9",
-            "meas tran ready_least min v(ready) from=$&first_edge to=$&tstop",
-            "if ready_least lt half",
-            "  let access_errors = access_errors + 1",
-            '  echo "ready fell after its rise"',
-            "end"]
-    for index, cycle in enumerate(accesses):
-        phase = "wden" if cycle.we else "rd"
-        out += [f"let t = first_edge + {index}*per - per/4",
-                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
-                f"if end{index} lt per",
-                "  let ended = ended + 1",
-                "else",
-                f'  echo "access {index} did not end within its period"',
-                "end"]
+    # accesses from the edge at ready
+    out += from_ready(accesses)
     out += cell_checks(wake_final)
     out.append(sample_before(f"first_edge + per"))
     out += ["let read_errors = 0"]
@@ -672,25 +679,8 @@ def poweron():
             "let ready_hang_mv = hang*1e3",
             'echo "ready_hang_mv = $&ready_hang_mv"']
 
-    # accesses from the edge at ready, as in the wake bench
-    out += ["let cell_errors = 0", "let checks = 0", "let access_errors = 0", "let ended = 0",
-            "meas tran ready_at when v(ready)=$&half rise=1 td=$&twake",
-            "meas tran first_edge when v(clk)=$&half rise=1 td=$&twake",
-            "let ready_ns = (ready_at - twake)*1e9",
-            "meas tran ready_least min v(ready) from=$&first_edge to=$&tstop",
-            "if ready_least lt half",
-            "  let access_errors = access_errors + 1",
-            '  echo "ready fell after its rise"',
-            "end"]
-    for index, cycle in enumerate(accesses):
-        phase = "wden" if cycle.we else "rd"
-        out += [f"let t = first_edge + {index}*per - per/4",
-                f"meas tran end{index} trig v(clk) val=$&half td=$&t rise=1 targ v(xdut.{phase}) val=$&half td=$&t fall=1",
-                f"if end{index} lt per",
-                "  let ended = ended + 1",
-                "else",
-                f'  echo "access {index} did not end within its period"',
-                "end"]
+    # accesses from the edge at ready
+    out += from_ready(accesses)
     out += cell_checks(poweron_final)
     out.append(sample_before(f"first_edge + {len(accesses)}*per"))
     out += read_checks(range(4), accesses[-1].checks, "access_errors")
