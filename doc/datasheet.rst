@@ -224,7 +224,7 @@ Reset
 
 rst_n is asynchronous and active low. It clears the sequencer's core, the pin registers and q, and holds ready low. The cells are not cleared, and after power-up they hold no defined data until they are written. A write cut short by reset or by sleep before the cell has flipped can leave the word corrupted.
 
-rst_n must be low, or sleep high, while the supplies come up, and until they are within their operating range. The sequencer's core has no clear of its own at power-up. With sleep low its header is on, so its supply rises with vddl and its detector lets it go at once, and its flops start in any state. A core that starts with a read or write select set and its window flop clear stays busy with its outputs held off, so no access ends and ready stays low until rst_n falls or sleep rises. The power-up testbench starts the macro in that state with rst_n high, resets it after six idle clock edges, and then writes a word and reads it at the first edges after ready (rows ``poweron_model`` and ``poweron_reset_accesses``). The other macro testbenches start with the supplies up and rst_n low for two clock periods, or in sleep without a reset.
+rst_n must be low, or sleep high, while the supplies come up, and until they are within their operating range. The sequencer's core has no clear of its own at power-up. With sleep low its header is on, so its supply rises with vddl and its detector lets it go at once, and its flops start in any state. A core that starts with a read or write select set and its window flop clear stays busy with its outputs held off, so no access ends and ready stays low until rst_n falls or sleep rises. The power-up testbench starts the macro in that state with rst_n high, resets it after six idle clock edges, and then writes a word and reads it at the first edges after ready (rows ``poweron_model`` and ``poweron_reset_accesses``). Of the other macro testbenches, the pattern, power and sleep testbenches start with rst_n low for two clock periods, the read and back-to-back testbenches start with rst_n high and the core's supply at 0, so that the core is held clear until its supply is up as on a wake, and the wake testbenches start in sleep.
 
 Misuse
 ~~~~~~

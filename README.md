@@ -28,7 +28,7 @@ The linebank datasheet, in `doc/`, describes the macro for a chip integrator: it
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 29b8edb, with an empty HOME, at the corner and sample that gave the worst value, with the floorplan's wire on the periphery and the pattern and sleep benches paced at 10 ns. Both configurations gave SIGNOFF PASS: the macro's 35 rows and 2 planted faults, and the column's row, DRC, LVS and 2 planted faults.
+Every figure below is from one `.ci/run` on a clean clone of commit 39e999f, with an empty HOME, at the corner and sample that gave the worst value, with the floorplan's wire on the periphery and the pattern and sleep benches paced at 10 ns. Both configurations gave SIGNOFF PASS: the macro's 37 rows and 2 planted faults, and the column's row, DRC, LVS and 2 planted faults.
 
 The macro's benches simulate the drawn column's extracted netlist (capacitance only) inside the schematic of the rest, with the floorplan's estimated wire on every net of the periphery (see Layout), which `signoff` reports as "on the schematic", and the SNM and write benches simulate the extracted bit cell. The read, wake, powerup, corewake, sleep, back-to-back and model benches run the synthesised sequencer as transistors. The pattern and power benches run it as a `d_cosim` co-simulation of the same RTL, because a pattern run would otherwise pass 30 minutes and because active power is taken without the sequencer. The wake bench takes the first time point at which ready is above half supply after sleep falls as an event of ngspice's digital simulator, and its first clock edge follows 0.12 ns later in the same run: a read of row 15, a write to row 6 and its read, each access checked to end before the next edge. The rows model_agreement, window_ratio_fast and window_ratio_low come from the timed model with its parameters from block simulations at each corner, and the flow rows from the stock OpenROAD flow at the kit's slow and fast libraries. The datasheet (`doc/datasheet.rst`) gives every row at every corner. Items still open are listed in `signoff/pending`.
 
@@ -66,17 +66,12 @@ The macro's benches simulate the drawn column's extracted netlist (capacitance o
 | Wake with the core's flops tilted to power up in a write to row 5, no clock edge: highest word line from the fall of sleep to ready, against its supply, both modes | at most 10 | 5.853 | % | sf_cold mode=1 | met on the schematic |
 | Wake with the core's flops tilted to power up in a write to row 5, no clock edge: cells lost, both modes | at most 0 | 0 | cells | tt mode=0 | met on the schematic |
 | Sequencer with its core header, woken in low mode with mismatch in every device, the periphery as sources: a read at the first edge after ready, wrong outputs and a read that did not end within a period | at most 0 | 0 |  | ss_cold mode=1 sample 1 | met on the schematic |
+| Power-up with rst_n high, sleep low and the core's read select set with ended and alive low, then a reset and a write and its read at the first edges after ready: ready and q bits at the falls of clk where the timed model under the same pins gives a level unlike the transistors', or none once rst_n has fallen | at most 0 | 0 |  | tt | met on the schematic |
+| As poweron_model, on transistors: after the reset, accesses that did not end before the next edge, ready falling after it rose, wrong bits of the read and cells lost | at most 0 | 0 |  | tt | met on the schematic |
 | Routed sequencer, slow library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.3872 | ns | tt | met |
 | Routed sequencer, fast library: the timer's hold of the word-line enable behind the address, less the routed skew from the word-line request to the latest row address | at least 0 | 0.1475 | ns | tt | met |
 | Self-timed window against the read access, both from the clock edge, fast mode at 1.08 V, timed model with its parameters from block simulations | at least 1.25 | 2.181 |  | ss_cold vdd=1.08 | met on the schematic |
 | Self-timed window against the read access, both from the clock edge, low mode at 0.72 V, timed model with its parameters from block simulations | at least 1.25 | 2.3508 |  | ff_hot vdd_low=0.72 | met on the schematic |
-
-The two rows of a power-up with rst_n high were added after that run. Their figures are from `signoff sim` of bench poweron at tt with the timed model that keeps the sequencer's state unknown until a reset. In that run ready stayed at 0.013 mV until rst_n fell and rose 1.04 ns after its release, and the model gave one message for the start without a reset.
-
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Power-up with rst_n high, sleep low and the core's read select set with ended and alive low, then a reset and a write and its read at the first edges after ready: ready and q bits at the falls of clk where the timed model under the same pins gives a level unlike the transistors', or none once rst_n has fallen | at most 0 | 0 |  | tt | met on the schematic |
-| As poweron_model, on transistors: after the reset, accesses that did not end before the next edge, ready falling after it rose, wrong bits of the read and cells lost | at most 0 | 0 |  | tt | met on the schematic |
 
 The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched for the column and the bit cell, both planted faults caught by LVS, and its row on the extracted column at every corner:
 
@@ -84,9 +79,9 @@ The drawn column's own configuration, `signoff/column.toml`, gave SIGNOFF PASS i
 |---|---|---|---|---|---|
 | Fast-mode read of row 15: rwl15 at half supply to rbl at the sense trip (52 % of vdd), the other 15 rows holding qb low, read mux load on rbl | at most 1.6 | 0.51947 | ns | ss_cold | met |
 
-Against the CI run of commit 836aea3, without the floorplan's wire, these worst figures moved by more than 5 %: read_fast from 3.698 to 4.094 ns (+10.7 %), read_low from 21.357 to 23.857 ns (+11.7 %), read_low_068 from 31.649 to 35.367 ns (+11.7 %), active_power from 27.33 to 31.60 uW (+15.6 %), window_ratio_fast from 2.340 to 2.181 (-6.8 %) and window_ratio_low from 2.544 to 2.351 (-7.6 %), the timer's longer dummy line taking back part of the read's growth, wake_powerup_wordline from 6.50 % to 5.85 % of the supply (-9.9 %), and model_agreement from 0.73 % to 0.35 %. wake rose from 6.464 to 6.751 ns (+4.5 %), and every other figure moved by under 1 %.
+No circuit has changed since the CI run of commit 29b8edb, and every figure of that run came out the same here. The power-up rows are new. In the power-up run ready stayed at 0.013 mV until rst_n fell and rose 1.04 ns after its release, and the timed model gave its message for a start without a reset once. Against the CI run of commit 836aea3, without the floorplan's wire, these worst figures moved by more than 5 %: read_fast from 3.698 to 4.094 ns (+10.7 %), read_low from 21.357 to 23.857 ns (+11.7 %), read_low_068 from 31.649 to 35.367 ns (+11.7 %), active_power from 27.33 to 31.60 uW (+15.6 %), window_ratio_fast from 2.340 to 2.181 (-6.8 %) and window_ratio_low from 2.544 to 2.351 (-7.6 %), the timer's longer dummy line taking back part of the read's growth, wake_powerup_wordline from 6.50 % to 5.85 % of the supply (-9.9 %), and model_agreement from 0.73 % to 0.35 %. wake rose from 6.464 to 6.751 ns (+4.5 %), and every other figure moved by under 1 %.
 
-In sleep at ff, 85 C, 0.8 V the macro draws 0.812 uA in all: 0.582 uA from vdd, 0.045 uA from vwl and 0.185 uA from vddl (bench sleep in the same run). vddl's share rose from 0.121 uA in the previous landing's run, since the isolation gates for every core output add inputs on vddl that the switched-off core leaves floating; the row's 1 uA is met, but not the 0.8 uA aimed at. The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
+In sleep at ff, 85 C, 0.8 V the macro draws 0.812 uA in all: 0.582 uA from vdd, 0.045 uA from vwl and 0.185 uA from vddl (bench sleep in the same run). vddl's share rose from the 0.121 uA that commit 575f76f recorded (a `signoff sim` of bench sleep), since the isolation gates for every core output add inputs on vddl that the switched-off core leaves floating; the row's 1 uA is met, but not the 0.8 uA aimed at. The four planted faults (the output latches left open after the window, the timer stages' gate capacitor at minimum length, the precharge widened in the schematic only, and a via left out of the column) were each caught in that run.
 
 ## Using it
 
@@ -152,25 +147,25 @@ The SPICE port order of `linebank` is `clk ce we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q
 
 ## CPU time
 
-CPU time of each bench's runs in the `.ci/run` of commit 29b8edb (clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran. The model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The sign-off runs took 607 CPU minutes, against the 420 allowed (aim 300), and every low-mode pattern run took more than the 20 minutes allowed a run. The whole of `.ci/run` took 82.4 minutes of wall time and 619 minutes of user CPU, against the 60 minutes allowed on 8 cores. Three short tt runs of the snm, write and column benches ran on the same machine during its first quarter hour. The cuts that were tried are in the failure notes, and the miss stands in `signoff/pending`.
+CPU time of each bench's runs in the `.ci/run` of commit 39e999f (clean clone, empty HOME, 8 cores, one ngspice thread a run). Each ngspice process's own CPU time was read from `/proc` every 2 s while it ran. The model benches' come from the `cpu.log` that `scripts/model_bench.py` writes, and the snm, flow and logic runs, too short for that sampling or not ngspice, are taken from their deck (or command) to the last line of their log. The sign-off runs took 663 CPU minutes, against the 420 allowed (aim 300), and every low-mode pattern run took more than the 20 minutes allowed a run. The whole of `.ci/run` took 93.1 minutes of wall time and 675 minutes of user CPU, against the 60 minutes allowed on 8 cores. Nothing else ran on the machine but the sampling. The cuts that were tried are in the failure notes, and the miss stands in `signoff/pending`.
 
 | Bench | Runs | Median a run | Longest run | Total |
 |---|---|---|---|---|
-| pattern | 10 | 21.5 min | 26.2 min (ss_cold, low mode) | 217.0 min |
-| wake | 20 | 349 s | 394 s (fs_hot, low mode, -20 C) | 117.0 min |
-| read | 30 | 147 s | 162 s (ss_cold, fast mode, -20 C) | 73.3 min |
-| write | 300 | 8.6 s | 11.4 s | 43.1 min |
-| backtoback | 3 | 13.7 min | 14.2 min (ss_cold, low mode) | 41.6 min |
-| model | 10 | 209 s | 222 s (ss_cold, -20 C) | 34.7 min |
-| corewake | 60 | 26.1 s | 30.7 s (sf_cold, sample 7) | 25.8 min |
-| read_margin | 120 | 11.9 s | 15.0 s | 23.9 min |
-| power | 1 | 10.3 min | | 10.3 min |
-| powerup | 10 | 46.0 s | 54.1 s (ss_cold, low mode) | 7.7 min |
-| sleep | 1 | 5.6 min | | 5.6 min |
-| model_blocks | 4 | 63 s | 66 s | 4.2 min |
-| snm | 300 | 0.3 s | 0.7 s | 1.7 min |
-| flow | 1 | 58 s | | 1.0 min |
+| pattern | 10 | 21.8 min | 26.1 min (ss_cold, low mode) | 218.2 min |
+| wake | 20 | 392 s | 477 s (ss_cold, low mode, -20 C) | 131.1 min |
+| read | 30 | 144 s | 163 s (ss_cold, fast mode, -20 C) | 71.4 min |
+| write | 300 | 10.5 s | 17.1 s | 53.3 min |
+| backtoback | 3 | 16.0 min | 16.3 min (ss_cold, low mode) | 48.2 min |
+| model | 10 | 244 s | 256 s (ff_hot, -20 C) | 39.5 min |
+| corewake | 60 | 31.3 s | 39.7 s (sf_cold, sample 24) | 31.4 min |
+| read_margin | 120 | 13.8 s | 18.5 s | 27.5 min |
+| power | 1 | 11.2 min | | 11.2 min |
+| powerup | 10 | 56.7 s | 67.5 s (sf_cold, low mode) | 9.7 min |
+| poweron | 1 | 455 s | | 7.6 min |
+| sleep | 1 | 6.2 min | | 6.2 min |
+| model_blocks | 4 | 76 s | 80 s (ss_cold) | 5.1 min |
+| snm | 300 | 0.3 s | 0.4 s | 1.4 min |
+| flow | 1 | 67 s | | 1.1 min |
 | logic | 1 | under 1 s | | |
-| poweron | 1 | 440 s | | 7.3 min, from `signoff sim` at tt, not in that CI run |
 
-The pattern's ten runs took 1073 to 1571 s, the fast-mode runs 1073 to 1169 s and the low-mode runs 1409 to 1571 s. The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the CI run of commit 836aea3; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
+The pattern's ten runs took 1075 to 1567 s, the fast-mode runs 1075 to 1178 s and the low-mode runs 1437 to 1567 s. Against the CI run of commit 29b8edb the sign-off CPU rose by 56 minutes. The new power-up run took 7.6 of them, and the rest is unchanged decks taking more CPU in this run: the pattern took the same, the wake, back-to-back and write runs 12 to 22 % more. The wake and core-wake benches take ready's crossing as a digital event and run once, which took 15 % and 22 % off their runs at ss_cold against the CI run of commit 836aea3; the floorplan's wire added about 5 % to the macro's runs. The column's configuration takes under 30 s, its planted faults included.
