@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stimulus import Cycle, Timeline, ready_sources, sources  # noqa: E402
+from stimulus import PINS, Cycle, Timeline, ready_sources, sources  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -431,11 +431,22 @@ def wake_state(row, column):
     return checkerboard(row, column)
 
 
-def wake_final(row, column):
-    written_row, written_word, data = WAKE_WRITE
-    if (row, column % WORDS) == (written_row, written_word):
-        return (data >> (column // WORDS)) & 1
-    return wake_state(row, column)
+def written(write, state):
+    """The cells' values after the write (row, word, data) over those of state."""
+    def value(row, column):
+        written_row, written_word, data = write
+        if (row, column % WORDS) == (written_row, written_word):
+            return (data >> (column // WORDS)) & 1
+        return state(row, column)
+    return value
+
+
+def write_and_read(write):
+    """A write of (row, word, data) and a read of the same word that checks it."""
+    row, word, data = write
+    address = row << 2 | word
+    return [Cycle(ce=1, we=1, address=address, data=data),
+            Cycle(ce=1, we=0, address=address, data=data, checks=[(data >> b) & 1 for b in range(4)])]
 
 
 def asleep():
@@ -453,11 +464,8 @@ def asleep():
 
 
 def wake_accesses():
-    row, word, data = WAKE_WRITE
     first = Cycle(ce=1, we=0, address=WAKE_ROW << 2 | WAKE_WORD, checks=[(WAKE_DATA >> b) & 1 for b in range(4)])
-    return [first,
-            Cycle(ce=1, we=1, address=row << 2 | word, data=data),
-            Cycle(ce=1, we=0, address=row << 2 | word, data=data, checks=[(data >> b) & 1 for b in range(4)])]
+    return [first] + write_and_read(WAKE_WRITE)
 
 
 def from_ready(accesses):
@@ -524,7 +532,7 @@ def wake():
 
     # accesses from the edge at ready
     out += from_ready(accesses)
-    out += cell_checks(wake_final)
+    out += cell_checks(written(WAKE_WRITE, wake_state))
     out.append(sample_before(f"first_edge + per"))
     out += ["let read_errors = 0"]
     out += read_checks(range(4), first.checks)
@@ -629,22 +637,7 @@ POWERON_IDLE = 6
 POWERON_STATE = [("xrsel0.net5", "vcell"), ("xrsel0.net2", "0"), ("xended.net5", "0"), ("xended.net2", "vcell"),
                  ("xalive.qint", "0"), ("xalive.qint_b", "vcell")]
 POWERON_WRITE = (9, 0, 0b0110)
-POWERON_PINS = ["clk", "ce", "we"] + [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] \
-    + ["mode", "sleep", "rst_n", "ready"] + [f"q{bit}" for bit in range(4)]
-
-
-def poweron_accesses():
-    row, word, data = POWERON_WRITE
-    address = row << 2 | word
-    return [Cycle(ce=1, we=1, address=address, data=data),
-            Cycle(ce=1, we=0, address=address, data=data, checks=[(data >> b) & 1 for b in range(4)])]
-
-
-def poweron_final(row, column):
-    written_row, written_word, data = POWERON_WRITE
-    if (row, column % WORDS) == (written_row, written_word):
-        return (data >> (column // WORDS)) & 1
-    return checkerboard(row, column)
+POWERON_PINS = PINS + ["mode", "sleep", "rst_n", "ready"] + [f"q{bit}" for bit in range(4)]
 
 
 def poweron():
@@ -654,7 +647,7 @@ def poweron():
     period, having fallen 1.75 periods before, and the write and a read of its word follow at the
     first edges after ready. The pins, ready and q are written out for the timed model's run under
     the same pins."""
-    accesses = poweron_accesses()
+    accesses = write_and_read(POWERON_WRITE)
     first = accesses[0]
     before = [Cycle(ce=0) for _ in range(POWERON_IDLE)] + [Cycle(ce=1, we=first.we, address=first.address,
                                                                   data=first.data, edge=False)]
@@ -681,7 +674,7 @@ def poweron():
 
     # accesses from the edge at ready
     out += from_ready(accesses)
-    out += cell_checks(poweron_final)
+    out += cell_checks(written(POWERON_WRITE, checkerboard))
     out.append(sample_before(f"first_edge + {len(accesses)}*per"))
     out += read_checks(range(4), accesses[-1].checks, "access_errors")
     expected = ROWS * COLUMNS + 4
